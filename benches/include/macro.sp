@@ -1,0 +1,45 @@
+* SUPPLIES
+* Both supplies ramp up from zero in 0.5 us, so the run starts from a trivial operating point.
+* VDDA carries an optional square ripple, locked to the clock: its edges lie 5 ns after each falling
+* clock edge, the edge that ends phi1 and samples the front end.
+.param ripple_pp=0 start_at=2.2u
+Vvdda vdda_dc vdda_ripple pwl(0 0 0.5u {vdd})
+Vripple vdda_ripple 0 pulse({-ripple_pp/2} {ripple_pp/2} 1.005u 1n 1n 49n 100n)
+Rvdda vdda_dc vdda 0.5
+Vvdd vdd_dc 0 pwl(0 0 0.5u {vddl})
+Rvdd vdd_dc vdd 0.5
+
+* CLOCK AND CONTROL INPUTS
+* Rising clock edges at 0.5 us + k us, falling edges at whole microseconds.
+Vclk clk_src 0 pulse(0 {vddl} 0.5u 1n 1n 499n 1u)
+Rclk clk_src clk 200
+Vrst rst_src 0 pwl(0 0 1u 0 1.001u {vddl})
+Rrst rst_src rst_n 200
+Vstart start_src 0 pulse(0 {vddl} {start_at} 1n 1n 1u 1)
+Rstart start_src start 200
+Vosr1 osr1_src 0 {vddl}
+Rosr1 osr1_src osr1 200
+Vosr0 osr0_src 0 0
+Rosr0 osr0_src osr0 200
+
+* MACRO
+Xtop vdda vdd 0 clk rst_n start osr1 osr0 busy done
++ result11 result10 result9 result8 result7 result6 result5 result4 result3 result2 result1 result0 bs
++ hackle_therm
+
+* OUTPUT LOADS
+Cbusy busy 0 5f
+Cdone done 0 5f
+Cbs bs 0 5f
+Cr11 result11 0 5f
+Cr10 result10 0 5f
+Cr9 result9 0 5f
+Cr8 result8 0 5f
+Cr7 result7 0 5f
+Cr6 result6 0 5f
+Cr5 result5 0 5f
+Cr4 result4 0 5f
+Cr3 result3 0 5f
+Cr2 result2 0 5f
+Cr1 result1 0 5f
+Cr0 result0 0 5f

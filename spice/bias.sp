@@ -1,0 +1,71 @@
+.subckt bias VDDA VSS pd_h vbp vbpc vcm izcd irc irf
+
+* BETA MULTIPLIER
+XM1 vbn vbn VSS VSS sg13_hv_nmos w=20u l=2u as=1e-11 ad=1e-11 ps=4.1e-05 pd=4.1e-05  ; weak inversion at 0.25 uA
+XS2 core_gate pd_l core_drain VSS sg13_hv_nmos w=2u l=0.5u as=1e-12 ad=1e-12 ps=5e-06 pd=5e-06  ; opens in power-down against leakage
+XM2 core_drain vbn core_source VSS sg13_hv_nmos w=160u l=2u as=8e-11 ad=8e-11 ps=0.000321 pd=0.000321  ; 8 x M1
+XR1 core_source VSS VSS rppd w=0.5e-6 l=448e-6  ; sets 0.25 uA from the 8:1 VGS difference
+XM3 core_gate core_gate VDDA VDDA sg13_hv_pmos w=1.5u l=6u as=7.5e-13 ad=7.5e-13 ps=4e-06 pd=4e-06  ; small gate area keeps the loop fast
+XM4 vbn core_gate VDDA VDDA sg13_hv_pmos w=1.5u l=6u as=7.5e-13 ad=7.5e-13 ps=4e-06 pd=4e-06  ; matches M3
+
+* START-UP
+* start is low after power-down or a supply ramp and lets XMs drive vbn until
+* the core conducts. It then stays high, so the leg draws no current, and is
+* rearmed only by power-down or a supply collapse.
+XMs2 start_supply pd_h VDDA VDDA sg13_hv_pmos w=0.5u l=2u as=2.5e-13 ad=2.5e-13 ps=2e-06 pd=2e-06  ; off in power-down
+XMs vbn start start_supply VDDA sg13_hv_pmos w=0.5u l=5u as=2.5e-13 ad=2.5e-13 ps=2e-06 pd=2e-06  ; long, limits the injected current
+XMk start core_gate VDDA VDDA sg13_hv_pmos w=0.5u l=10u as=2.5e-13 ad=2.5e-13 ps=2e-06 pd=2e-06  ; weak, start rises about 2 us after the core
+XMr start pd_h VSS VSS sg13_hv_nmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; rearms start in power-down
+XCs start VSS cap_cmim w=5e-6 l=5e-6  ; holds start low during a supply ramp
+
+* FRONTEND GATE BIAS
+* The frontend gates on vbp (about 5 pF) are kept outside the multiplier loop,
+* which would otherwise settle slowly after start-up.
+XS8 vbp pd_l vbp_sink VSS sg13_hv_nmos w=2u l=0.5u as=1e-12 ad=1e-12 ps=5e-06 pd=5e-06  ; opens in power-down against leakage
+XM8 vbp_sink vbn VSS VSS sg13_hv_nmos w=40u l=2u as=2e-11 ad=2e-11 ps=8.1e-05 pd=8.1e-05  ; 0.5 uA
+XM9 mirror_drain vbp VDDA VDDA sg13_hv_pmos w=3.15u l=6.3u as=1.575e-12 ad=1.575e-12 ps=7.3e-06 pd=7.3e-06  ; half a frontend unit at 0.5 uA
+XM9c vbp vbpc mirror_drain VDDA sg13_hv_pmos w=1.5u l=1u as=7.5e-13 ad=7.5e-13 ps=4e-06 pd=4e-06  ; half a frontend cascode
+
+* CASCODE BIAS
+XS5 vbpc pd_l vbpc_sink VSS sg13_hv_nmos w=2u l=0.5u as=1e-12 ad=1e-12 ps=5e-06 pd=5e-06  ; opens in power-down against leakage
+XM5 vbpc_sink vbn VSS VSS sg13_hv_nmos w=20u l=2u as=1e-11 ad=1e-11 ps=4.1e-05 pd=4.1e-05  ; 0.25 uA
+XM6 vbpc vbpc VDDA VDDA sg13_hv_pmos w=0.5u l=20u as=2.5e-13 ad=2.5e-13 ps=2e-06 pd=2e-06  ; long, puts vbpc about 0.55 V below vbp
+
+* COMMON-MODE REFERENCE
+* vcm = VBE(Q1) + 0.5 uA x R2, as XMr1 and XMf run at the same density. The
+* follower current is set by vcm/R3 and is mirrored into irf as its VBE/R part.
+XM7 follower_cascode vbp VDDA VDDA sg13_hv_pmos w=3.15u l=6.3u as=1.575e-12 ad=1.575e-12 ps=7.3e-06 pd=7.3e-06  ; 0.5 uA, uncascoded for headroom
+XMx follower_cascode follower_cascode vref VSS sg13_hv_nmos w=3u l=0.5u as=1.5e-12 ad=1.5e-12 ps=7e-06 pd=7e-06  ; cascode gate one VGS above vref
+XMr1 vref vref ptat_top VSS sg13_hv_nmos w=3u l=0.5u as=1.5e-12 ad=1.5e-12 ps=7e-06 pd=7e-06  ; replica of the follower at half its current
+XR2 ptat_top vbe VSS rppd w=0.5e-6 l=1370e-6  ; PTAT drop, 0.35 V at 25 C
+XQ1 vbe vbe VSS VSS npn13G2 Nx=1  ; VBE part
+XCx follower_cascode VSS cap_cmim w=18e-6 l=18e-6  ; holds the cascode gate on supply steps
+XCr vref VSS cap_cmim w=18e-6 l=18e-6  ; ripple filter, first pole
+XRf vref vref_filtered VSS rppd w=0.5e-6 l=590e-6  ; ripple filter, second pole with Cb
+XCb vref_filtered VSS cap_cmim w=31.6e-6 l=31.6e-6  ; also absorbs the follower gate kick
+XMfc follower_mirror follower_cascode follower_drain VSS sg13_hv_nmos w=6u l=0.5u as=3e-12 ad=3e-12 ps=1.3e-05 pd=1.3e-05  ; keeps VDDA off the follower drain
+XMf follower_drain vref_filtered vcm VSS sg13_hv_nmos w=6u l=0.5u as=3e-12 ad=3e-12 ps=1.3e-05 pd=1.3e-05  ; small gate, weak inversion at 1 uA
+XR3 vcm VSS VSS rppd w=0.5e-6 l=1960e-6  ; follower load, 1 uA
+XCd vcm VSS cap_cmim w=18e-6 l=18e-6  ; small, so a 40 fC step settles in 300 ns
+
+* OUTPUT CURRENTS
+XMfp follower_mirror follower_mirror VDDA VDDA sg13_hv_pmos w=6.5u l=4u as=3.25e-12 ad=3.25e-12 ps=1.4e-05 pd=1.4e-05  ; follower current
+XMfo irf follower_mirror VDDA VDDA sg13_hv_pmos w=0.5u l=6u as=2.5e-13 ad=2.5e-13 ps=2e-06 pd=2e-06  ; VBE/R part of irf, 1/13 of the follower
+XMpt irf vbp VDDA VDDA sg13_hv_pmos w=0.5u l=15u as=2.5e-13 ad=2.5e-13 ps=2e-06 pd=2e-06  ; PTAT part of irf
+XSz izcd pd_l izcd_sink VSS sg13_hv_nmos w=2u l=0.5u as=1e-12 ad=1e-12 ps=5e-06 pd=5e-06  ; opens in power-down
+XMz izcd_sink vbn VSS VSS sg13_hv_nmos w=81u l=2u as=4.05e-11 ad=4.05e-11 ps=0.000163 pd=0.000163  ; 1 uA at typical
+XSc irc pd_l irc_sink VSS sg13_hv_nmos w=2u l=0.5u as=1e-12 ad=1e-12 ps=5e-06 pd=5e-06  ; opens in power-down
+XMc irc_sink vbn VSS VSS sg13_hv_nmos w=81u l=2u as=4.05e-11 ad=4.05e-11 ps=0.000163 pd=0.000163  ; 1 uA at typical
+
+* POWER-DOWN
+XMipd pd_l pd_h VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; inverter
+XMind pd_l pd_h VSS VSS sg13_hv_nmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; inverter
+XMpu1 vbp pd_l VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+XMpu2 vbpc pd_l VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+XMpu3 follower_mirror pd_l VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+XMpu4 core_gate pd_l VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+XMpd1 vbn pd_h VSS VSS sg13_hv_nmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+XMpd2 vref pd_h VSS VSS sg13_hv_nmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+XMpd3 vcm pd_h VSS VSS sg13_hv_nmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+XMpd4 follower_cascode pd_h VSS VSS sg13_hv_nmos w=1u l=0.5u as=5e-13 ad=5e-13 ps=3e-06 pd=3e-06  ; small switch
+.ends bias

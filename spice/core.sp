@@ -1,0 +1,17 @@
+.subckt core VDDA VSS na nb vcm izcd irc irf phi1 phi1e phi2 phiq zen rst_h swap_h bs_h
+
+xsampler VDDA VSS na nb vcm vx phi1 phi1e phi2 bs_h swap_h sampler
+
+* INTEGRATING CAPACITOR
+xci1 vx vo cap_cmim w=5.11u l=5.11u
+xci2 vx vo cap_cmim w=5.11u l=5.11u
+
+xzcd VDDA VSS vx vcm zen phi2 izcd vxhi zcd
+xramp VDDA VSS vo vcm phi1 phi2 rst_h vxhi irc irf ramp
+xquant VDDA VSS vo vcm phiq rst_h bs_h quantizer
+
+* WIRE ESTIMATES
+cwvx vx VSS 8f ; wire estimate, vx across the capacitor array
+cwvo vo VSS 6f ; wire estimate, vo to ramp and quantizer
+
+.ends core

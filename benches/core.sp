@@ -19,7 +19,8 @@ meas tran t_reset when v(xtop.rst_h)=$half_analog rise=1
 let edge = 0.5e-6 + floor((t_reset - 0.5e-6) / 1e-6) * 1e-6
 
 * SAMPLES
-* End of phi1 is 3 ns before the falling clock edge, end of phi2 3 ns before the next rising edge.
+* phi1 has begun 25 ns after the rising clock edge, before phiq. End of phi1 is 3 ns before the
+* falling clock edge, end of phi2 3 ns before the next rising edge.
 echo > core.txt
 let k = 1
 while k le 16
@@ -27,7 +28,7 @@ while k le 16
   let phi1_end = start + 0.5e-6 - 3e-9
   let phi2_from = start + 0.5e-6 + 20e-9
   let phi2_end = start + 1e-6 - 3e-9
-  let phi1_from = start + 3e-9
+  let phi1_from = start + 25e-9
   set phi1_end = "$&phi1_end"
   set phi2_from = "$&phi2_from"
   set phi2_end = "$&phi2_end"

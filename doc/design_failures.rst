@@ -95,3 +95,23 @@ Operating point of the whole macro
 tt: the DC operating point of the whole macro failed (gmin and source stepping). The macro benches
 now ramp both supplies from zero in 0.5 us, so the run starts from a trivial operating point, as a
 chip does at power-up.
+
+npn13G2 stopped the whole-macro run at a phase edge
+---------------------------------------------------
+tt, reltol 5e-4: the conversion, wake-up and core benches all stopped at 28.04 us with "timestep
+too small" in QB of the front end, right after a falling clock edge, when the dVBE capacitors leave
+the low node. With reltol 1e-3 the same stop came at other phase edges, in QA, QB or the bias
+transistor. Each phase edge steps the charge on the 30 fF diode nodes by up to 20 fC. A 1 pF
+cap_cmim now decouples each diode node, which makes the step about 20 mV instead of 80 mV, and the
+run goes through. With 1 uA in the low transistor the node still settles with a time constant of
+about 26 ns, well inside phi1. Switching the transistors' self-heating off also let the run through,
+but it was kept on, since it shifts VBE by about 0.5 mV at 31 uA. Both power-down nodes are now held
+at VSS as well, so no diode node is left to gmin.
+
+npn13G2 still stops the runs at ss_cold and ff_hot
+--------------------------------------------------
+With the 1 pF decoupling in place, the wake-up run still stops with "timestep too small" in an
+npn13G2: at 3.5 us at ss_cold (QB) and at 17.5 us at ff_hot (QA). Switching self-heating off moved
+the stops (5.1 us at ss_cold in the bias transistor, 33.4 us at ff_hot in QA) but did not remove
+them, so self-heating stays on. Looser tolerances (reltol 1e-3, chgtol, gmin, rshunt) stopped
+earlier. This is open: the conversion and wake-up rows at those corners have no figure.

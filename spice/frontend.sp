@@ -23,9 +23,17 @@ XMhb nb swap_l high_current VDDA sg13_hv_pmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9
 XMla na swap_l low_current VDDA sg13_hv_pmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9e-06 pd=9e-06  ; as XMha
 XMlb nb swap_h low_current VDDA sg13_hv_pmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9e-06 pd=9e-06  ; as XMha
 
+* POWER-DOWN CLAMPS
+* A diode-connected npn13G2 with no current leaves its node held by nothing but gmin, and
+* ngspice then stops with "timestep too small"; both nodes are held at VSS in power-down.
+XMpda na pd_h VSS VSS sg13_hv_nmos w=0.6u l=1u as=2e-13 ad=2e-13 ps=1.9e-06 pd=1.9e-06  ; weak, off in operation
+XMpdb nb pd_h VSS VSS sg13_hv_nmos w=0.6u l=1u as=2e-13 ad=2e-13 ps=1.9e-06 pd=1.9e-06  ; as XMpda
+
 * SENSING PAIR
 XQA na na VSS VSS npn13G2 Nx=1  ; smallest, its area spread cancels over the swap
 XQB nb nb VSS VSS npn13G2 Nx=1  ; as QA
+XCda na VSS cap_cmim w=25.8u l=25.8u  ; 1 pF, softens the sampler's charge steps on the diode node
+XCdb nb VSS cap_cmim w=25.8u l=25.8u  ; as XCda
 Cwa na VSS 30f  ; wire estimate
 Cwb nb VSS 30f  ; wire estimate
 .ends frontend

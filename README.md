@@ -27,7 +27,28 @@ powers down to leakage between conversions.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice through
+`signoff sim` with the bench named, at the corner named. The last column gives the limit.
+
+| Figure | Bench | Corner | Value | Limit |
+|---|---|---|---|---|
+| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt | see CI | 3/256 |
+| VDDA current averaged over a conversion, composed | conversion | tt | see CI | 80 uA |
+| dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.175 mV | 0.4 mV |
+| Wake-up, dVBE within 0.5 mV | wakeup | tt | 2.49 us | 20 us |
+| Power-down VDDA current, clock running | powerdown | ff_hot | 18.8 nA | 100 nA |
+| Bias start-up, worst of fast and slow ramp | startup | tt / ss_cold / ff_hot | 5.51 / 6.49 / 4.95 us | 20 us |
+| Core charge error, mean over 16 cycles | core | tt | -0.012 fC a cycle | (0.2 fC is 1/256) |
+| vx residue at the end of phi2, worst | core | tt | -0.88 mV | (plan: 0.5 mV) |
+| vcm | core | tt | 1.003 V | (plan: 0.85 to 1.15 V) |
+| Control outputs unknown after reset | logic | none | 0 | 0 |
+
+Not met or not measured yet, each with its reason in `signoff/pending`:
+- The whole-macro runs at ss_cold and ff_hot stop in ngspice with "timestep too small" inside an
+  npn13G2, so the conversion and wake-up rows have no figure there yet.
+- The ripple rows are not measured, because nine 256-cycle records do not fit CI's time.
+- The model, the control's flow, the core layout, the planted faults and the datasheet are not built.
+- The resolution is about 0.19 C per count, not the specification's 0.1 C (see the design review).
 
 ## Ports
 

@@ -115,3 +115,11 @@ npn13G2: at 3.5 us at ss_cold (QB) and at 17.5 us at ff_hot (QA). Switching self
 the stops (5.1 us at ss_cold in the bias transistor, 33.4 us at ff_hot in QA) but did not remove
 them, so self-heating stays on. Looser tolerances (reltol 1e-3, chgtol, gmin, rshunt) stopped
 earlier. This is open: the conversion and wake-up rows at those corners have no figure.
+
+The stops came from self-heating returning NaN
+----------------------------------------------
+The logs of the stopped runs carry "The temperature limiting function received NaN" from the
+npn13G2's self-heating just before the stop. At ss_cold the stop at 3.5 us went away with a charge
+tolerance of 1e-16 C (ngspice's chgtol, default 1e-14), which keeps the time step small while the
+transistors' stored charge moves. It also went away with a 1 ns step limit or with reltol 1e-4. The
+benches now run with chgtol 1e-16.

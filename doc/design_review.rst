@@ -51,13 +51,15 @@ Findings on the plan
    * - R6
      - Fourteen 256-cycle records fill most of the 30-minute CI aim.
      - serious
-     - CPU time of each record is measured and recorded, and longer sweeps are make targets.
-     - CI wall time in the README
+     - Not achieved. One 256-cycle record of the schematic costs about an hour of CPU at tt,
+       because XSPICE holds trtol at 1 beside the co-simulated control. The ripple records stop at a
+       time-out in CI and stay on the pending list.
+     - CI wall time in the README; pending list (cpu_time, ripple_100mv)
    * - R7
      - After power-down the bs latch holds a stale decision and the first decision has no overdrive.
      - serious
-     - rst_h clears the bs latch and clamps vo to vcm, so the reset cycle makes a dVBE step and the
-       first counted decision is a one with a full step of overdrive.
+     - rst_h clears the bs latch and clamps vo to vcm during phi1 of the reset cycle, so that cycle
+       makes a dVBE step and the first counted decision is a one with a full step of overdrive.
      - conversion bench (bs_reset, bs_first)
    * - R8
      - A fine current from the beta multiplier rises 1.57 times by 125 C, so the fine overshoot

@@ -113,13 +113,15 @@ npn13G2 still stops the runs at ss_cold and ff_hot
 With the 1 pF decoupling in place, the wake-up run still stops with "timestep too small" in an
 npn13G2: at 3.5 us at ss_cold (QB) and at 17.5 us at ff_hot (QA). Switching self-heating off moved
 the stops (5.1 us at ss_cold in the bias transistor, 33.4 us at ff_hot in QA) but did not remove
-them, so self-heating stays on. Looser tolerances (reltol 1e-3, chgtol, gmin, rshunt) stopped
+them, so self-heating stays on. Looser tolerances (reltol 1e-3, chgtol 1e-13, gmin, rshunt) stopped
 earlier. This is open: the conversion and wake-up rows at those corners have no figure.
 
 The stops came from self-heating returning NaN
 ----------------------------------------------
 The logs of the stopped runs carry "The temperature limiting function received NaN" from the
-npn13G2's self-heating just before the stop. At ss_cold the stop at 3.5 us went away with a charge
-tolerance of 1e-16 C (ngspice's chgtol, default 1e-14), which keeps the time step small while the
-transistors' stored charge moves. It also went away with a 1 ns step limit or with reltol 1e-4. The
-benches now run with chgtol 1e-16.
+npn13G2's self-heating just before the stop. At tt the whole conversion stopped this way at
+202.46 us, after 36 CPU-minutes. At ss_cold the stop at 3.5 us went away with a charge tolerance of
+1e-16 C (ngspice's chgtol), with a 1 ns step limit, or with reltol 1e-4, but the first 12 us then
+took 7.5 to 15.5 CPU-minutes at ss_cold, where 22 us at tt took 4 minutes without them. That puts a
+256-cycle record at several CPU-hours.
+None of them is in the benches yet, so the whole-macro rows stay open.

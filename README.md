@@ -32,8 +32,8 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 
 | Figure | Bench | Corner | Value | Limit |
 |---|---|---|---|---|
-| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt | see CI | 3/256 |
-| VDDA current averaged over a conversion, composed | conversion | tt | see CI | 80 uA |
+| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt | not measured: the run stops at 202 us | 3/256 |
+| VDDA current averaged over a conversion, composed from wake-up, reset and the first 4 counted cycles | conversion, shortened to 4 cycles | tt | about 52 uA | 80 uA |
 | dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.175 mV | 0.4 mV |
 | Wake-up, dVBE within 0.5 mV | wakeup | tt | 2.49 us | 20 us |
 | Power-down VDDA current, clock running | powerdown | ff_hot | 18.8 nA | 100 nA |
@@ -44,8 +44,11 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Control outputs unknown after reset | logic | none | 0 | 0 |
 
 Not met or not measured yet, each with its reason in `signoff/pending`:
-- The whole-macro runs at ss_cold and ff_hot stop in ngspice with "timestep too small" inside an
-  npn13G2, so the conversion and wake-up rows have no figure there yet.
+- The whole-macro conversion does not finish yet. At tt it stops at 202 us, in counted cycle 180,
+  and at ss_cold and ff_hot within the first microseconds, with "timestep too small" after the
+  npn13G2's self-heating returns NaN. The core bench shows the integrator working over 16 cycles
+  at tt, but the specification's main row (`conversion_typical`) is not met.
+- A whole-macro run costs about 11 CPU-seconds per microsecond at tt, far over the plan's budget.
 - The ripple rows are not measured, because nine 256-cycle records do not fit CI's time.
 - The model, the control's flow, the core layout, the planted faults and the datasheet are not built.
 - The resolution is about 0.19 C per count, not the specification's 0.1 C (see the design review).

@@ -37,16 +37,16 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.175 mV | 0.4 mV |
 | Wake-up, dVBE within 0.5 mV | wakeup | tt | 2.49 us | 20 us |
 | Power-down VDDA current, clock running | powerdown | ff_hot | 18.8 nA | 100 nA |
-| Bias start-up, worst of fast and slow ramp | startup | tt / ss_cold / ff_hot | 5.51 / 6.49 / 4.95 us | 20 us |
+| Bias start-up, worst of fast and slow ramp and of the three corners | startup | ss_cold | 6.49 us | 20 us |
 | Core charge error, mean over 16 cycles | core | tt | -0.012 fC a cycle | (0.2 fC is 1/256) |
 | vx residue at the end of phi2, worst | core | tt | -0.88 mV | (plan: 0.5 mV) |
 | vcm | core | tt | 1.003 V | (plan: 0.85 to 1.15 V) |
 | Control outputs unknown after reset | logic | none | 0 | 0 |
 
 Not met or not measured yet, each with its reason in `signoff/pending`:
-- The whole-macro conversion does not finish yet. At tt it stops at 202 us, in counted cycle 180,
-  and at ss_cold and ff_hot within the first microseconds, with "timestep too small" after the
-  npn13G2's self-heating returns NaN. The core bench shows the integrator working over 16 cycles
+- The whole-macro conversion does not finish yet. At tt it stops at 202 us, in counted cycle 179,
+  and at ss_cold and ff_hot within the first 20 us, with "timestep too small" in an npn13G2. The
+  logs at tt and ss_cold show its self-heating returning NaN just before the stop. The core bench shows the integrator working over 16 cycles
   at tt, but the specification's main row (`conversion_typical`) is not met.
 - A whole-macro run costs about 11 CPU-seconds per microsecond at tt, far over the plan's budget.
 - The ripple rows are not measured, because nine 256-cycle records do not fit CI's time.

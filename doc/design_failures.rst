@@ -124,4 +124,6 @@ npn13G2's self-heating just before the stop. At tt the whole conversion stopped 
 1e-16 C (ngspice's chgtol), with a 1 ns step limit, or with reltol 1e-4, but the first 12 us then
 took 7.5 to 15.5 CPU-minutes at ss_cold, where 22 us at tt took 4 minutes without them. That puts a
 256-cycle record at several CPU-hours.
-None of them is in the benches yet, so the whole-macro rows stay open.
+With self-heating switched off in all three transistors (and the 1 pF decoupling kept), the tt
+conversion stopped earlier, at 40.4 us in QA. None of these is in the benches yet, so the
+whole-macro rows stay open.

@@ -93,6 +93,11 @@ holds each figure to the specification's limits in `signoff/hackle_therm.limits.
 copy of the locked limits) and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
+The last `.ci/run` on a clean clone took 2604 s of wall time on 8 cores and ended SIGNOFF OPEN:
+dvbe_mismatch, powerdown_current, bias_startup and logic_reset passed, and every other row failed
+under its pending entry. The tt conversion alone takes about 36 CPU-minutes before it stops. The
+ripple bench is stopped in CI by its 5-minute time-out.
+
 ## Layout of the repository
 
 | Folder | Contents |

@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each note gives the case that failed, its cause and the fix. Figures are from schematic
-simulations in ngspice at the corner named.
+Each note gives the case that failed, its cause and the fix. Every figure is from a schematic
+simulation in ngspice at the corner named. The notes on the whole macro's operating point and on the
+npn13G2 come from the project's own wakeup, core and conversion benches. The other figures come
+from block development benches run while each block was designed, which are not kept in the
+project.
 
 Bias start-up too slow on a fast VDDA ramp
 ------------------------------------------

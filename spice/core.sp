@@ -3,8 +3,8 @@
 xsampler VDDA VSS na nb vcm vx phi1 phi1e phi2 bs_h swap_h sampler
 
 * INTEGRATING CAPACITOR
-xci1 vx vo cap_cmim w=5.11u l=5.11u
-xci2 vx vo cap_cmim w=5.11u l=5.11u
+xci1 vx vo cap_cmim w=5.11u l=5.11u ; C_I = 2 Cu, so a one moves vo by VBE/2
+xci2 vx vo cap_cmim w=5.11u l=5.11u ; second unit of C_I
 
 xzcd VDDA VSS vx vcm zen phi2 izcd vxhi zcd
 xramp VDDA VSS vo vcm phi1 phi2 rst_h vxhi irc irf ramp

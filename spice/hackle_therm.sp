@@ -5,7 +5,7 @@
 
 
 * CLOCK INPUT CELL
-Xin_clk clk_l clk VDD VSS sg13g2_buf_1
+Xin_clk clk_l clk VDD VSS sg13g2_buf_1 ; smallest buffer, the clock pin load
 
 * CONTROL
 * hackle_ctrl runs in Icarus through d_cosim; the bridges stand for its own cells' pins.
@@ -23,10 +23,10 @@ Aout [clk_a_d pd_d swap_d rst_d busy_d done_d
 +     result11 result10 result9 result8 result7 result6 result5 result4 result3 result2 result1 result0] from_logic
 
 * LOGIC DRIVERS TO THE SHIFTERS
-Xbuf_clk clk_a clk_a_o VDD VSS sg13g2_buf_2
-Xbuf_pd pd_l pd_o VDD VSS sg13g2_buf_1
-Xbuf_swap swap_l swap_o VDD VSS sg13g2_buf_1
-Xbuf_rst rst_l rst_o VDD VSS sg13g2_buf_1
+Xbuf_clk clk_a clk_a_o VDD VSS sg13g2_buf_2 ; stronger for the clock edge into the shifter
+Xbuf_pd pd_l pd_o VDD VSS sg13g2_buf_1 ; static in a cycle, smallest buffer
+Xbuf_swap swap_l swap_o VDD VSS sg13g2_buf_1 ; static in a cycle, smallest buffer
+Xbuf_rst rst_l rst_o VDD VSS sg13g2_buf_1 ; static in a cycle, smallest buffer
 
 * LEVEL SHIFTERS
 Xup_clk VDDA VDD VSS clk_a clk_h lshift_up

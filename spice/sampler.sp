@@ -2,8 +2,8 @@
 
 * UNIT CAPACITORS
 * Cu = 40 fF: 1.5 fF/um2 area plus 0.04 fF/um perimeter at 5.11 um square
-xcvbe vx bvbe cap_cmim w=5.11u l=5.11u
-xcdvbe1 vx bdvbe cap_cmim w=5.11u l=5.11u
+xcvbe vx bvbe cap_cmim w=5.11u l=5.11u ; Cu = 40 fF, VBE branch
+xcdvbe1 vx bdvbe cap_cmim w=5.11u l=5.11u ; alpha = 6 units of Cu, one draw each
 xcdvbe2 vx bdvbe cap_cmim w=5.11u l=5.11u
 xcdvbe3 vx bdvbe cap_cmim w=5.11u l=5.11u
 xcdvbe4 vx bdvbe cap_cmim w=5.11u l=5.11u

@@ -2,11 +2,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hackle_therm.toml
 CORNER ?= tt
 
-.PHONY: all convert test unit signoff clean logic
+.PHONY: all convert test unit signoff clean logic crossings
 
 all: convert
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 # One conversion at a corner, printing the count, the predicted mean and the error
 convert: build/hackle_ctrl.vvp
@@ -15,8 +16,20 @@ convert: build/hackle_ctrl.vvp
 unit:
 	tclsh tests/all.tcl
 
+# Both configurations run side by side on their own share of the cores, since each is held up by
+# its three 256-cycle conversions, and the first failure is reported at the end.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORE_JOBS ?= 3
+MACRO_JOBS ?= 5
+
 signoff: build/hackle_ctrl.vvp
-	$(SIGNOFF) run $(CONFIG)
+	@test "$(CONFIGS)" = "signoff/core.toml signoff/hackle_therm.toml" || \
+	    { echo "signoff/ holds a configuration that make signoff does not run: $(CONFIGS)"; exit 1; }
+	mkdir -p build
+	$(SIGNOFF) run -j $(CORE_JOBS) signoff/core.toml > build/core.signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run -j $(MACRO_JOBS) signoff/hackle_therm.toml; macro=$$?; \
+	wait $$core; core_status=$$?; cat build/core.signoff.log; \
+	test $$macro -eq 0 -a $$core_status -eq 0
 
 # CI's check
 test: unit signoff

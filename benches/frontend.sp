@@ -3,6 +3,7 @@ frontend dVBE, mean of the two swap states
 .include spice/frontend.sp
 
 Vdd vdda 0 {vdd}
+Btemp kelvin 0 v=temper+273.15
 Xb vdda 0 0 vbp vbpc vcm izcd irc irf bias
 Xf vdda 0 vbp vbpc 0 swap na nb frontend
 
@@ -36,7 +37,7 @@ XMf irf irf 0 0 sg13_hv_nmos w=1u l=4u as=1e-12 ad=1e-12 ps=5u pd=5u  ; ramp dio
 
 .control
 set num_threads=1
-save v(na) v(nb)
+save v(na) v(nb) v(kelvin) @n.xf.xmch.nsg13_hv_pmos[ids] @n.xf.xmc0.nsg13_hv_pmos[ids]
 tran 5n 6u 0 5n
 let swap0 = (time gt 2.94u)*(time lt 2.95u)
 let swap1 = (time gt 5.94u)*(time lt 5.95u)
@@ -44,5 +45,25 @@ let dvbe0 = vecmax((v(na) - v(nb))*swap0)
 let dvbe1 = vecmax((v(nb) - v(na))*swap1)
 let dvbe = 500*(dvbe0 + dvbe1)
 echo "dvbe_mv = $&dvbe"
+
+* NON-PTAT PART
+* The ideal dVBE takes the ratio of the two unit currents as simulated and the kit's nf with its
+* temperature coefficient (tnf, about tnom = 27 C). The VBIC reverse Early term (ver = 5.3 V) adds
+* nf kT/q ln((1 - VBE_L/ver)/(1 - VBE_H/ver)), about 0.5 mV at 25 C, which grows nearly as T
+* squared, so a 25 C trim takes most of it and no density removes it. It is printed apart.
+let ratio = vecmax(abs(@n.xf.xmch.nsg13_hv_pmos[ids]/@n.xf.xmc0.nsg13_hv_pmos[ids])*swap0)
+let kelvin = vecmax(v(kelvin)*swap0)
+let nf = 1.018*(1 + 1.5e-4*(kelvin - 300.15))
+let ideal = nf*1.380649e-23*kelvin/1.602176634e-19*ln(ratio)
+let dvbe_error = dvbe - 1000*ideal
+let vbe_high = 0.5*(vecmax(v(na)*swap0) + vecmax(v(nb)*swap1))
+let vbe_low = 0.5*(vecmax(v(nb)*swap0) + vecmax(v(na)*swap1))
+let early = 1000*nf*1.380649e-23*kelvin/1.602176634e-19*ln((1 - vbe_low/5.3)/(1 - vbe_high/5.3))
+let rest = dvbe_error - early
+let ratio_ppm = 1e6*(ratio/31 - 1)
+echo "current_ratio_ppm = $&ratio_ppm"
+echo "dvbe_error_mv = $&dvbe_error"
+echo "dvbe_early_mv = $&early"
+echo "dvbe_error_rest_mv = $&rest"
 .endc
 .end

@@ -130,3 +130,150 @@ took 7.5 to 15.5 CPU-minutes at ss_cold, where 22 us at tt took 4 minutes withou
 With self-heating switched off in all three transistors (and the 1 pF decoupling kept), the tt
 conversion stopped earlier, at 40.4 us in QA. None of these is in the benches yet, so the
 whole-macro rows stay open.
+
+vx reset dummy overcompensated
+------------------------------
+tt, 3.3 V, injection bench: +0.72 fC went into vx each cycle, with 0.38 fC/V of supply
+coefficient. The vx-side dummy was as wide as the switch and took its whole channel charge, while
+the switch leaves only about half of its own on vx. The switch is now 0.68/0.45 um against
+0.3/0.45 um dummies. The injection is -0.083 to -0.097 fC at 3.3 V at the three corners, with 0.017
+to 0.045 fC/V. A 0.70 um switch would null the supply coefficient but gives -0.14 fC at ff_hot.
+
+Quantizer tail left floating
+----------------------------
+tt, 25 C, kickback bench: 0.57 to 0.62 fC stayed on C_I after each phiq pulse, for vo from 0.75 to
+1.35 V. The tail node floated between pulses at a level set by vo, so the input pair did not end a
+pulse in the state it began it. A minimum NMOS now resets the tail on phiq_b. What is left is within
++/-0.007 fC at every corner at -40, 25 and 125 C.
+
+Random offset of the zcd
+------------------------
+tt, zcd_trip bench, 30 mismatch samples: the zcd's trip point has a sigma of 25 mV, and after a 25 C
+trim it drifts by a sigma of 2.7 mV at -40 C and 2.3 mV at 125 C, that is 0.78 fC a cycle or about
+12 C of reading. Nothing in the first cut cancels it. In 4 of the 30 samples the zcd also shows
+hysteresis, which we take to come from the cross-coupled loads at a ratio of 0.75.
+
+Core block bench stopped on the diode pair
+------------------------------------------
+tt, -40 C: the first core_alone bench, with its own npn13G2 pair, stopped at 3.6 us after the
+self-heating returned NaN, and with a 2 ns step limit the ramp's done latch set together with its
+crossing latch. The diode nodes now come from sources through the diodes' own resistance, and the
+bench runs with a 1 ns step, reltol 1e-4 and KLU. Some runs still stop (1 of 9 nominal runs and 4 of
+8 mismatch samples).
+
+Front end overdriven at release
+-------------------------------
+ss_cold: QA reached about 2x its final current after power-down release, and the phases already
+ran while vcm was at 0.03 V. The start-up leg pushed vbn 30 to 110 mV above its final value, and the
+vbp mirror leg, which takes its current from vbn, followed. The injection is now smaller and stops
+about 1 us after the core conducts, and the vbp leg stays at 0.5 uA, so that it slews past most of
+the overshoot (at 1 or 2 uA the front end peaked at 2.1 to 4.7x). The control also holds clk_a high
+for the first 12 wake-up cycles, so the phases rest in their power-down state until the bias is up.
+In the wakeup bench the peak is now 1.39x at ss_cold and 1.63x with fast MOS and wcs passives at
+-40 C, and the first phase edge comes 12.5 us after release.
+
+Charge sharing at the core's power-down switch
+----------------------------------------------
+ss_cold: with XS2 between core_gate and M2, closing it at release pulled core_gate about 1 V down.
+Together with a stronger shut-off device this disarmed the start-up before the core ran, and the
+multiplier stayed near zero current. XS2 now sits below M2.
+
+vcm branch too slow
+-------------------
+ss_cold: vcm was still at 0.94 V 19 us after release in a block deck of the bias and front end,
+because 0.5 uA charged 2.5 pF of filter capacitors. The branch now runs at 2 uA, and vcm settles
+within about 9 us of release at every corner.
+
+Start-up disarmed by a fast supply ramp
+---------------------------------------
+ss_cold, 1 us VDDA ramp: bias_startup reached 30 to 46 us. core_gate lagged VDDA, so XMk conducted
+and raised start before the core ran. A pull-down, fed whenever the bias is on, now holds start low
+until vbn is up, and XMsteal then removes it. bias_startup is 12.3 us at ss_cold.
+
+Non-PTAT dVBE
+-------------
+tt, frontend bench: dVBE was 1.375 mV above nf kT/q ln 31. Of that, 0.86 mV came from emitter
+resistance, high injection and self-heating at Nx=1, and 0.52 mV from the model's reverse-Early term.
+QA and QB now use Nx=8, which leaves 0.06 mV beyond the reverse-Early term at every corner. The
+reverse-Early part (0.31 mV at ss_cold, 0.51 mV at tt, 0.91 mV at ff_hot) follows the collector
+voltage and cannot be removed by the transistor density, so the model must carry it.
+
+Logic cascades stopped every whole-macro run
+--------------------------------------------
+Every corner: whole-macro runs stopped with "timestep too small" in an npn13G2, mostly a few
+nanoseconds after a clock edge. One time point spanned a cascade of about ten switching stages (the
+up-shifter, three delay chains in phasegen, the ramp's preset timer and latches), and PSP103 has no
+voltage limiting, so the Newton overshoot grew stage by stage until the npn13G2 thermal nodes turned
+non-finite. phasegen now sets both non-overlap gaps from one slow ramp read through a low and a high
+threshold, zen is static through a conversion, the vo preset runs in the gap between phi1e and phi2
+that the phases already leave, the ramp's crossing latch is a precharged node, the fine sink is gated
+by up and vxhi, and the drivers are sized for their loads. phasegen went from 62 to 40 MOS and the
+ramp from 63 to 25. The core and wakeup benches then finished at tt, ss_cold and ff_hot, and a
+conversion at tt took 2738 CPU-s.
+
+Preset ahead of the vx switch
+-----------------------------
+tt, core bench: the first version of the reworked phases gave -0.75 fC a cycle. The preset gate,
+NOR(clock, phi2), had one stage fewer than phi1e, so it pulled vo down 0.3 ns before the vx switch
+had opened. phi1e is now a third input of the preset gate.
+
+zcd hysteresis under mismatch
+-----------------------------
+tt, zcd_trip bench: in 4 of 30 samples the zcd tripped 1 to 8 mV away from the usual point, and its
+drift reached 6.5 mV. The cross-coupled loads at a ratio of 0.75 could latch once mismatch was added,
+and chopping cannot cancel hysteresis. The ratio is now 0.5 in stages 1 and 2 and stage 3 has no
+cross-coupling. Every sample's window is 0.92 to 1.41 mV, which is twice the delay times the slope.
+
+Drift left after chopping
+-------------------------
+tt, 125 C, zcd_trip bench: after chopping, 17 of 30 samples still drift by more than 0.032 fC after
+the trim (up to 0.103 fC). The zcd's delay at the fine slope grows with temperature and with the
+sample's raw offset, and the overshoot it causes has the same sign in both swap states. This is open.
+
+zcd_trip operating point
+------------------------
+tt, -40 C, swap high: the operating point from a full supply failed in 3 of 30 samples. The bench now
+ramps the supply from zero.
+
+Core bench residue after the swap
+---------------------------------
+tt, core_alone bench: the residue was -2 to -5 mV after the swap, because the bench kept 26 kOhm on
+the node that carries 31 uA once swapped. The bench's source resistances now swap with the currents.
+
+zcd delay drift in high-offset samples
+--------------------------------------
+tt, 125 C, zcd_trip bench: after chopping, the samples with a raw offset above about 30 mV still
+drift by up to 0.1 fC a cycle after the 25 C trim. At the fine slope the zcd is a linear chain of
+about 48 dB (an AC run at the trip point), so the overshoot is the slope times its group delay, which
+is 6.1 ns at 25 C and 7.4 ns at 125 C with a PTAT bias. Mismatch in the stage-1 loads steers the input
+pair at the trip point and makes that delay grow faster with temperature. A 54 mV offset placed at
+the pair's gate gave +0.023 fC, like the nominal zcd, and a 0.5 uA offset current at node a gave
++0.044 fC. The stage-1 loads now have twice the area at the same W/L, which brought the worst sample
+from 0.103 to 0.069 fC and the samples over 0.032 fC from 17 to 9 of 30. Doubling the output stage,
+stage 2 or stage 1 alone did not help, because the node capacitance grows with the current. A bias
+current following about T^1.65, tried in the bench only, flattens the nominal delay (+0.015 fC) but
+leaves the worst sample at +0.068 fC. The change costs about 2.3 uA. The drift is open.
+
+Core bench stopped during the supply ramp
+-----------------------------------------
+tt, core bench, after the bias and front-end changes: the run stopped at 0.158 us, with VDDA at
+1.04 V, on "timestep too small" in the front-end npn13G2. The supplies ramp linearly, so the step
+grows to its 2 ns limit while the latches and the bias start-up leg resolve at no fixed moment. One
+time point then spans a whole resolution, and the Newton iterate turns non-finite. The macro
+testbench now places a time point every nanosecond until 0.1 us after the supplies are up. Power-up
+then passes at the three corners with reltol 4e-4 to 6e-4 and with a 0.4 us ramp, for about 2,000
+more time points a run.
+
+Conversion stopped at a coarse crossing
+---------------------------------------
+ss_cold, conversion bench: with the power-up points in, the run stopped at 79.16 us, at a coarse
+crossing, in the bias npn13G2. vx runs straight through vcm at 2 to 6 mV/ns, so the step sits at its
+2 ns limit just as the zcd and the crossing latch switch. The macro testbench now carries a
+zero-crossing source that reads vx and vcm, loads neither, and drives its own capacitor, whose
+truncation error keeps the step short through the crossing.
+
+Larger step limits stop at the phase generator's thresholds
+-----------------------------------------------------------
+tt: with a 5 ns step limit the run stopped at 18.53 us, at the start of phi1. With 10 ns the steps
+just before phi1, phi2 and the end of phiq reached 2.4 to 3.2 ns, because the thresholds watch the
+slow dly and qdly ramps. The testbenches keep the 2 ns limit.

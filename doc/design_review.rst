@@ -121,3 +121,83 @@ Cases from the second reading
      - The model is not built yet. Its rule is written into the pending entry: trim at 3.3 V, read at
        3.0 and 3.6 V, report the worst.
      - pending list (model)
+
+Review of the first-cut netlists
+--------------------------------
+
+These findings came from reading the first-cut netlists and from short block decks and copies of the
+whole-macro runs. Each run named below is a bench of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - tt, 3.3 V: the full-width vx dummy overcompensates, +0.72 fC a cycle into vx with 0.38 fC/V,
+       about +/-1.6 C after a 25 C trim read at 3.0 or 3.6 V.
+     - serious
+     - xmrst 0.68/0.45 um against 0.3/0.45 um dummies: -0.08 to -0.10 fC with 0.017 to 0.045 fC/V
+       at the three corners.
+     - injection bench at 3.0, 3.3 and 3.6 V, three corners
+   * - V2
+     - The quantizer tail floats between pulses, so 0.57 to 0.62 fC a cycle stays on the vo island.
+     - serious
+     - Tail reset on phiq_b. At most 0.007 fC is left at every corner at -40, 25 and 125 C.
+     - kickback bench, vo from 0.75 to 1.35 V, three corners and three temperatures
+   * - V3
+     - Every phi2 fall, tt: the coarse gate dips 0.45 V for 0.66 ns (a race between up_b_hold and
+       armed), about 1.3e-4 fC into vo.
+     - minor
+     - The coarse source is gated by phi2 directly and the crossing latch is precharged, so the race
+       no longer exists.
+     - core bench
+   * - V4
+     - zcd_trip bench, tt, 30 samples: the zcd trip point has a sigma of 25 mV, and its drift after a
+       25 C trim has a sigma of 0.78 fC a cycle (about 12 C). In 4 samples the zcd shows hysteresis.
+     - serious
+     - The zcd exchanges vx and vcm at its input pair with swap_h and restores the polarity with an
+       XOR, so its offset enters the two halves of a conversion with opposite signs. The
+       cross-coupled loads are at a ratio of 0.5 in stages 1 and 2 and gone from stage 3, and no
+       sample shows hysteresis. The drift that chopping leaves comes from the zcd's delay at the
+       fine slope: -0.021 +/- 0.006 fC at -40 C and +0.037 +/- 0.017 fC at 125 C, 17 of 30 samples
+       over the 0.032 fC line (open, see the pending list).
+     - zcd_trip bench, 30 samples (rows zcd_drift_cold and zcd_drift_hot)
+   * - V5
+     - ss_cold, release from power-down: the phases run while vcm is at 0.03 V, and QA carries about
+       2x its final current.
+     - serious
+     - The control holds clk_a high for the first 12 wake-up cycles, the start-up leg injects less
+       and stops sooner, the vbp leg stays at 0.5 uA and the vcm branch runs at 2 uA. The front-end
+       peak is 1.39x at ss_cold and 1.63x at the worst crossing.
+     - wakeup bench (front_end_peak_ratio, first_phase_us, vcm_settle_us), startup bench,
+       ``make logic``
+   * - V6
+     - tt: dVBE is 1.375 mV above nf kT/q ln 31, not removed by a 25 C trim.
+     - serious
+     - QA and QB at Nx=8 leave 0.06 mV beyond the model's reverse-Early term (0.31 to 0.91 mV over
+       the corners, which the model must carry).
+     - frontend bench (dvbe_error_mv and its parts) at three corners
+   * - V7
+     - The vx residue at the end of phi2 is -0.88 mV against the plan's 0.5 mV, and the phases with
+       the shifters draw 5 uA against 2 uA.
+     - minor
+     - Phases and the clock shifter now draw 1.94 uA at tt (2.50 uA at ff). The residue is still over
+       the plan's line.
+     - core bench (vx_residue_mv)
+   * - V8
+     - Every whole-macro run stops in an npn13G2, and a 256-cycle record costs 50 to 75 CPU-minutes.
+     - serious
+     - Fewer stages and edges in phasegen and the ramp, and KLU.
+     - core, wakeup and conversion benches at three corners
+   * - V9
+     - zcd_trip bench, tt: the zcd's delay at the fine slope is 7.3 to 9.8 ns from -40 to 125 C, and
+       its coarse-crossing delay 4.7 to 5.7 ns, against the plan's 5 ns and 5.5 ns.
+     - minor
+     - Open. The fine-ramp margin in phi2 is still 114 ns at 125 C on the core alone, and the
+       delay's drift is what the trim leaves (V4).
+     - zcd_trip and core_alone benches (fine_ramp_finishes)

@@ -17,6 +17,9 @@ module hackle_ctrl (
 );
 
     localparam logic [12:0] WAKE_CYCLES = 13'd20;
+    // The bias settles within about 9.5 us of release at the slowest corner, so the phases
+    // are held in phi1, as in power-down, until 12.5 us after it.
+    localparam logic [12:0] HOLD_CYCLES = 13'd12;
 
     typedef enum logic [1:0] {IDLE, WAKE, CLEAR, COUNT} state_t;
 
@@ -27,6 +30,7 @@ module hackle_ctrl (
     logic        bs_mid;        // bs taken on the falling edge
     logic        pd_next;
     logic        gate_open;
+    logic        hold;          // clk_a held high after release
 
     // CONVERSION LENGTH
     // osr = 3 is not a defined setting and runs as osr = 2.
@@ -61,6 +65,7 @@ module hackle_ctrl (
             cycle  <= 13'd0;
             ones   <= 13'd0;
             pd     <= 1'b1;
+            hold   <= 1'b0;
             swap   <= 1'b0;
             rst    <= 1'b0;
             busy   <= 1'b0;
@@ -75,11 +80,14 @@ module hackle_ctrl (
                         rate  <= osr;
                         cycle <= 13'd1;
                         pd    <= 1'b0;
+                        hold  <= 1'b1;
                         busy  <= 1'b1;
                     end
                 end
 
                 WAKE: begin
+                    if (cycle == HOLD_CYCLES)
+                        hold <= 1'b0;
                     if (cycle == WAKE_CYCLES) begin
                         state <= CLEAR;
                         rst   <= 1'b1;
@@ -118,7 +126,8 @@ module hackle_ctrl (
 
     // CLOCK GATE
     // The latch takes the pd that the coming edge will load, so clk_a carries exactly the
-    // high phases that start with pd low, and only ever whole ones.
+    // high phases that start with pd low, and only ever whole ones. hold only changes on a
+    // rising edge with the gate open, so clk_a is already high when hold rises or falls.
     always_latch begin
         if (!rst_n)
             gate_open = 1'b0;
@@ -126,6 +135,6 @@ module hackle_ctrl (
             gate_open = ~pd_next;
     end
 
-    assign clk_a = clk & gate_open;
+    assign clk_a = (clk & gate_open) | hold;
 
 endmodule

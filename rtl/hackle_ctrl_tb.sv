@@ -4,6 +4,7 @@
 module hackle_ctrl_tb;
 
     localparam time PERIOD = 1000;
+    localparam int  HOLD = 12;      // cycles that clk_a stays high after release
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -42,6 +43,23 @@ module hackle_ctrl_tb;
         if (pd !== 1'b0) gated_edges++;
     end
 
+    // A glitch shows as two clk_a edges closer than half a period.
+    time last_edge = 0;
+    always @(clk_a) begin
+        if (rst_n && last_edge > 0)
+            check($time - last_edge >= PERIOD / 2, "clk_a pulse shorter than half a period");
+        last_edge = $time;
+    end
+
+    // HOLD AFTER RELEASE
+    int clk_a_rises = 0;
+    int held_lows = 0;
+    always @(posedge clk_a) clk_a_rises++;
+    always @(negedge clk) begin
+        #1;
+        if (clk_a === 1'b1) held_lows++;
+    end
+
     // PATTERNS
     function automatic bit pattern(input int kind, input int cycle);
         case (kind)
@@ -65,6 +83,8 @@ module hackle_ctrl_tb;
         expected = (ones << shift) > 4095 ? 4095 : (ones << shift);
 
         osr = rate;
+        clk_a_rises = 0;
+        held_lows = 0;
         @(negedge clk) start = 1'b1;
         @(posedge clk);
         #1;
@@ -103,6 +123,9 @@ module hackle_ctrl_tb;
         check(done_at == 21 + n, $sformatf("done at %0d, expected %0d", done_at, 21 + n));
         check(pd_low == 21 + n, $sformatf("pd low for %0d cycles, expected %0d", pd_low, 21 + n));
         check(clk_a_edges == 20 + n, $sformatf("%0d clk_a pulses, expected %0d", clk_a_edges, 20 + n));
+        check(held_lows == HOLD, $sformatf("clk_a held over %0d low phases, expected %0d", held_lows, HOLD));
+        check(clk_a_rises == 21 + n - HOLD,
+              $sformatf("%0d clk_a rising edges, expected %0d", clk_a_rises, 21 + n - HOLD));
         check(pd === 1'b1 && busy === 1'b0, "pd and busy at done");
         check(result === 12'(expected), $sformatf("result %0d, expected %0d", result, expected));
         $display("osr %0d: count = %0d, result = %0d", rate, ones, result);

@@ -1,4 +1,4 @@
-.subckt core VDDA VSS na nb vcm izcd irc irf phi1 phi1e phi2 phiq zen rst_h swap_h bs_h
+.subckt core VDDA VSS na nb vcm izcd irc irf phi1 phi1e phi2 phiq preset zen rst_h swap_h bs_h
 
 xsampler VDDA VSS na nb vcm vx phi1 phi1e phi2 bs_h swap_h sampler
 
@@ -6,8 +6,8 @@ xsampler VDDA VSS na nb vcm vx phi1 phi1e phi2 bs_h swap_h sampler
 xci1 vx vo cap_cmim w=5.11u l=5.11u ; C_I = 2 Cu, so a one moves vo by VBE/2
 xci2 vx vo cap_cmim w=5.11u l=5.11u ; second unit of C_I
 
-xzcd VDDA VSS vx vcm zen phi2 izcd vxhi zcd
-xramp VDDA VSS vo vcm phi1 phi2 rst_h vxhi irc irf ramp
+xzcd VDDA VSS vx vcm zen phi1e swap_h izcd vxhi zcd
+xramp VDDA VSS vo vcm phi1e phi2 preset rst_h vxhi irc irf ramp
 xquant VDDA VSS vo vcm phiq rst_h bs_h quantizer
 
 * WIRE ESTIMATES

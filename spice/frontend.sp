@@ -30,8 +30,8 @@ XMpda na pd_h VSS VSS sg13_hv_nmos w=0.6u l=1u as=2e-13 ad=2e-13 ps=1.9e-06 pd=1
 XMpdb nb pd_h VSS VSS sg13_hv_nmos w=0.6u l=1u as=2e-13 ad=2e-13 ps=1.9e-06 pd=1.9e-06  ; as XMpda
 
 * SENSING PAIR
-XQA na na VSS VSS npn13G2 Nx=1  ; smallest, its area spread cancels over the swap
-XQB nb nb VSS VSS npn13G2 Nx=1  ; as QA
+XQA na na VSS VSS npn13G2 Nx=8  ; low density, so emitter resistance and self-heating add under 0.1 mV to dVBE
+XQB nb nb VSS VSS npn13G2 Nx=8  ; as QA
 XCda na VSS cap_cmim w=25.8u l=25.8u  ; 1 pF, softens the sampler's charge steps on the diode node
 XCdb nb VSS cap_cmim w=25.8u l=25.8u  ; as XCda
 Cwa na VSS 30f  ; wire estimate

@@ -11,6 +11,6 @@ xmp1 xb x VDDA VDDA sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1
 xmp2 x xb VDDA VDDA sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak and long for the ratio at 3.6 V
 
 * OUTPUT INVERTER
-xmn3 out xb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ drives a few hundred fF
-xmp3 out xb VDDA VDDA sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ drives a few hundred fF
+xmn3 out xb VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ about 40 fF in 1 ns
+xmp3 out xb VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ about 40 fF in 1 ns
 .ends

@@ -12,8 +12,10 @@ xmln1 outp outn VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u
 xmln2 outn outp VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xmln1
 
 * PRECHARGE
-* Every inner node returns to ground while phiq is low, so the charge that the
-* decision drew from vo is given back before vx is released.
+* Every inner node returns to ground while phiq is low, the tail included, so the input pair ends
+* each pulse in the state it began it and the charge that the decision drew from vo is given back
+* before vx is released.
+xmr0 tail phiq_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum reset, tail would float at a vo-dependent level
 xmr1 outp phiq_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum reset
 xmr2 outn phiq_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum reset
 xmr3 x1 phiq_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum reset

@@ -11,9 +11,12 @@ xcdvbe5 vx bdvbe cap_cmim w=5.11u l=5.11u
 xcdvbe6 vx bdvbe cap_cmim w=5.11u l=5.11u
 
 * VX RESET SWITCH
-xmrst vx phi1e vcm VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, injection sets the offset
-xmdumx vx phi1e_b vx VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy, vx side, absorbs the channel charge
-xmdumc vcm phi1e_b vcm VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ dummy, vcm side
+* The switch leaves a little over half of its channel charge on vx, so each dummy is a little under
+* half its width. The ratio trades the injection's supply coefficient against its constant part,
+* which the one-point trim removes.
+xmrst vx phi1e vcm VSS sg13_hv_nmos w=0.68u l=0.45u as=0.231p ad=0.231p ps=2.04u pd=2.04u $ against the dummies, 0.09 fC and 0.03 fC/V left
+xmdumx vx phi1e_b vx VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ vx-side dummy, shorted
+xmdumc vcm phi1e_b vcm VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ vcm-side dummy, shorted
 
 * HIGH AND LOW BUSES
 xmhna high swap_b na VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ shared by both plates

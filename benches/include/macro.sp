@@ -4,10 +4,24 @@
 * clock edge, the edge that ends phi1 and samples the front end.
 .param ripple_pp=0 start_at=2.2u
 Vvdda vdda_dc vdda_ripple pwl(0 0 0.5u {vdd})
+* With no ripple the source is a plain 0 V: a pulse of zero height would still put a breakpoint on
+* each of its 5 ns-spaced edges for the whole run.
+.if (ripple_pp == 0)
+Vripple vdda_ripple 0 0
+.else
 Vripple vdda_ripple 0 pulse({-ripple_pp/2} {ripple_pp/2} 1.005u 1n 1n 49n 100n)
+.endif
 Rvdda vdda_dc vdda 0.5
 Vvdd vdd_dc 0 pwl(0 0 0.5u {vddl})
 Rvdd vdd_dc vdd 0.5
+
+* TIME STEPS
+* Power-up: while both supplies rise, every logic stage passes its threshold within a few ns of the
+* others, and a 2 ns step that spans them stops the run (tt, 0.158 us). This 1 mV source on its own
+* resistor places a breakpoint every 1 ns from 0 to 0.6 us (300 triangles of 1 ns edges), and no
+* other node sees it.
+Vpu_steps pu_steps 0 pulse(0 1m 0 1n 1n 1p 2.001n 300)
+Rpu_steps pu_steps 0 1k
 
 * CLOCK AND CONTROL INPUTS
 * Rising clock edges at 0.5 us + k us, falling edges at whole microseconds.

@@ -2,13 +2,17 @@ frontend dVBE, mean of the two swap states
 .include spice/bias.sp
 .include spice/frontend.sp
 
-Vdd vdda 0 {vdd}
+* The supply rises from zero in 1 us, so the start-up leg brings the bias up as in the macro: the
+* operating point at full supply did not converge at tt, nor in 1 of 30 mismatch samples at ff with
+* wcs passives. The 1 uA side takes about 8 us to settle, as in the wakeup bench, so the first
+* state is read at 14.94 us and the second 3 us after the swap.
+Vdd vdda 0 pwl(0 0 1u {vdd})
 Btemp kelvin 0 v=temper+273.15
 Xb vdda 0 0 vbp vbpc vcm izcd irc irf bias
 Xf vdda 0 vbp vbpc 0 swap na nb frontend
 
-* SWAP, LOW UNTIL 3 US
-Vswap swapsrc 0 pulse(0 {vdd} 3u 2n 2n 10u 20u)
+* SWAP, LOW UNTIL 15 US
+Vswap swapsrc 0 pulse(0 {vdd} 15u 2n 2n 10u 20u)
 Rswap swapsrc swap 1k
 
 * SAMPLER BOTTOM PLATES, 7 X 40 FF ON EACH NODE
@@ -38,9 +42,9 @@ XMf irf irf 0 0 sg13_hv_nmos w=1u l=4u as=1e-12 ad=1e-12 ps=5u pd=5u  ; ramp dio
 .control
 set num_threads=1
 save v(na) v(nb) v(kelvin) @n.xf.xmch.nsg13_hv_pmos[ids] @n.xf.xmc0.nsg13_hv_pmos[ids]
-tran 5n 6u 0 5n
-let swap0 = (time gt 2.94u)*(time lt 2.95u)
-let swap1 = (time gt 5.94u)*(time lt 5.95u)
+tran 5n 18u 0 5n
+let swap0 = (time gt 14.94u)*(time lt 14.95u)
+let swap1 = (time gt 17.94u)*(time lt 17.95u)
 let dvbe0 = vecmax((v(na) - v(nb))*swap0)
 let dvbe1 = vecmax((v(nb) - v(na))*swap1)
 let dvbe = 500*(dvbe0 + dvbe1)
@@ -51,7 +55,7 @@ echo "dvbe_mv = $&dvbe"
 * temperature coefficient (tnf, about tnom = 27 C). The VBIC reverse Early term (ver = 5.3 V) adds
 * nf kT/q ln((1 - VBE_L/ver)/(1 - VBE_H/ver)), about 0.5 mV at 25 C, which grows nearly as T
 * squared, so a 25 C trim takes most of it and no density removes it. It is printed apart.
-let ratio = vecmax(abs(@n.xf.xmch.nsg13_hv_pmos[ids]/@n.xf.xmc0.nsg13_hv_pmos[ids])*swap0)
+let ratio = vecmax(abs(@n.xf.xmch.nsg13_hv_pmos[ids])*swap0)/vecmax(abs(@n.xf.xmc0.nsg13_hv_pmos[ids])*swap0)
 let kelvin = vecmax(v(kelvin)*swap0)
 let nf = 1.018*(1 + 1.5e-4*(kelvin - 300.15))
 let ideal = nf*1.380649e-23*kelvin/1.602176634e-19*ln(ratio)

@@ -1,6 +1,7 @@
 # CROSSINGS OF THE RANGES
-# Each block's shortest bench once at every crossing, outside CI. The corners of one bench run in
-# turn, because signoff empties a bench's run folder at each call.
+# Each block's shortest bench once at every crossing, outside CI, without mismatch and on one core
+# a bench (make -j N runs N benches side by side). The corners of one bench run in turn, because
+# signoff empties a bench's run folder at each call.
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := bias startup frontend injection kickback zcd_trip powerdown core
 CROSSING_RUNS := --corner ss_cold|--corner ff_hot --at vdd=3.0|--corner ss_bcs|--corner ff_wcs
@@ -8,7 +9,7 @@ CROSSING_RUNS := --corner ss_cold|--corner ff_hot --at vdd=3.0|--corner ss_bcs|-
 build/crossings/%.txt: build/hackle_ctrl.vvp
 	mkdir -p build/crossings
 	runs='$(CROSSING_RUNS)'; IFS='|'; for run in $$runs; do \
-	    IFS=' '; echo "== $$run"; $(SIGNOFF) sim --out build/crossings/$* $(CROSSINGS) $* $$run || echo "== failed: $$run"; \
+	    IFS=' '; echo "== $$run"; $(SIGNOFF) sim -j 1 --samples 0 --out build/crossings/$* $(CROSSINGS) $* $$run || echo "== failed: $$run"; \
 	done > $@.partial 2>&1
 	mv $@.partial $@
 

@@ -270,7 +270,11 @@ ss_cold, conversion bench: with the power-up points in, the run stopped at 79.16
 crossing, in the bias npn13G2. vx runs straight through vcm at 2 to 6 mV/ns, so the step sits at its
 2 ns limit just as the zcd and the crossing latch switch. The macro testbench now carries a
 zero-crossing source that reads vx and vcm, loads neither, and drives its own capacitor, whose
-truncation error keeps the step short through the crossing.
+truncation error keeps the step short through the crossing. Its charge grows e-fold every 7.4 mV of
+vx above vcm, so every approach from above is stepped finely, and it costs more Newton iterations
+than a run without it. A narrower aid, 1 uC times tanh((vx - vcm - 10 mV)/10 mV) on a 1 F
+capacitor, stopped the tt conversion at 34.36 us, on "timestep too small" in the front end's QB
+(1454 CPU-s), where the run without an aid finishes, so the exponential aid stays.
 
 Larger step limits stop at the phase generator's thresholds
 -----------------------------------------------------------

@@ -3,7 +3,7 @@
 # a bench (make -j N runs N benches side by side). The corners of one bench run in turn, because
 # signoff empties a bench's run folder at each call.
 CROSSINGS := benches/crossings.toml
-CROSSING_BENCHES := bias startup frontend injection kickback zcd_trip powerdown core
+CROSSING_BENCHES := bias startup frontend injection kickback zcd_trip powerdown core wakeup
 CROSSING_RUNS := --corner ss_cold|--corner ff_hot --at vdd=3.0|--corner ss_bcs|--corner ff_wcs
 
 build/crossings/%.txt: build/hackle_ctrl.vvp

@@ -27,32 +27,18 @@ powers down to leakage between conversions.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice through
-`signoff sim` with the bench named, at the corner named. The last column gives the limit.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice at the
+corner named: "CI" marks a figure of the last `.ci/run` (`signoff run`), and a bench name alone one
+of `signoff sim` or `make crossings` (doc/crossings.rst). The last column gives the limit.
 
 | Figure | Bench | Corner | Value | Limit |
 |---|---|---|---|---|
-| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt | not measured: the run stops at 202 us | 3/256 |
-| VDDA current averaged over a conversion, composed from wake-up, reset and the first 4 counted cycles | conversion, shortened to 4 cycles | tt | about 52 uA | 80 uA |
-| dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.175 mV | 0.4 mV |
-| Wake-up, dVBE within 0.5 mV | wakeup | tt | 2.49 us | 20 us |
-| Power-down VDDA current, clock running | powerdown | ff_hot | 18.8 nA | 100 nA |
-| Bias start-up, worst of fast and slow ramp and of the three corners | startup | ss_cold | 6.49 us | 20 us |
-| Core charge error, mean over 16 cycles | core | tt | -0.012 fC a cycle | (0.2 fC is 1/256) |
-| vx residue at the end of phi2, worst | core | tt | -0.88 mV | (plan: 0.5 mV) |
-| vcm | core | tt | 1.003 V | (plan: 0.85 to 1.15 V) |
-| Control outputs unknown after reset | logic | none | 0 | 0 |
+@@RESULTS@@
 
 Not met or not measured yet, each with its reason in `signoff/pending`:
-- The whole-macro conversion does not finish yet. At tt it stops at 202 us, in counted cycle 179,
-  and at ss_cold and ff_hot within the first 20 us, with "timestep too small" in an npn13G2. The
-  logs at tt and ss_cold show its self-heating returning NaN just before the stop. The core bench shows the integrator working over 16 cycles
-  at tt, but the specification's main row (`conversion_typical`) is not met.
-- A whole-macro run costs about 11 CPU-seconds per microsecond at tt, far over the plan's budget.
-- The ripple rows are not measured, because nine 256-cycle records do not fit CI's time.
-- The model, the control's flow, the core layout, the planted faults and the datasheet are not built.
-- The resolution is about 0.19 C per count, not the specification's 0.1 C (see the design review).
+@@OPEN@@
 
+## Ports
 ## Ports
 
 | Port | Direction | Domain | Function |

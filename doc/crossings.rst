@@ -11,8 +11,9 @@ outside CI, on the schematic, without mismatch:
 - ff_wcs: fast MOS with wcs passives and npn13G2, VDDA 3.6 V, 125 C.
 
 The last two are defined in ``benches/crossings.toml``. Each bench writes its figures to
-``build/crossings/BENCH.txt``. The figures below are copied from the run of the commits that carry
-this file. A row whose bench was mended gives the mend; nothing is left broken.
+``build/crossings/BENCH.txt``. The figures below are copied from those files, from runs of the
+benches and circuits as committed with this file. Where a run broke, the bench was mended and run
+again, and the mend is given; the runs not made are listed at the end.
 
 Bias and start-up
 -----------------
@@ -197,3 +198,55 @@ The nominal zcd (no mismatch) after a 25 C trim, as charge a cycle on the vx isl
      - 5.94
 
 The zcd_trip bench sets its own temperatures (-40, 25 and 125 C) at every crossing.
+
+Power-down
+----------
+
+VDDA current of the whole macro in power-down with the bench clock running (limit 100 nA):
+0.117 nA at ss_cold, 11.5 nA at ff_hot at 3.0 V, 0.118 nA at ss_bcs and 14.0 nA at ff_wcs.
+
+Whole-macro core and wake-up
+----------------------------
+
+These two benches carry the testbench's zero-crossing aid.
+
+Wake-up, dVBE within 0.5 mV of its final value after release (limit 20 us), with the front-end
+current's peak against its final value (V5 asks for at most 2 times):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - settle (us)
+     - vcm settled (us)
+     - first phase after release (us)
+     - front-end peak ratio
+   * - ss_cold
+     - 7.49
+     - 7.49
+     - 12.53
+     - 1.39
+   * - ff_hot at 3.0 V
+     - stopped
+     -
+     -
+     -
+   * - ss_bcs
+     - 6.49
+     - 6.49
+     - 12.52
+     - 1.00
+   * - ff_wcs
+     - 6.49
+     - 8.49
+     - 12.54
+     - 1.00
+
+At ff_hot with VDDA at 3.0 V the wake-up run stopped at 34.27 us, in a conversion cycle after the
+wake-up, with "timestep too small" in the front end's npn13G2, the same numerical stop as the
+conversion records at ff (see the design notes). It is not mended and stays open.
+
+Core bench, ss_cold: charge error -0.073 fC a cycle (worst cycle -0.090 fC), vx residue at the end
+of phi2 -0.66 mV, vcm 0.967 V. The other three crossings of the core bench (ff_hot at 3.0 V, ss_bcs
+and ff_wcs) have not run to their end: the runs were stopped to free the cores for CI. They are
+listed as open.

@@ -281,3 +281,21 @@ Larger step limits stop at the phase generator's thresholds
 tt: with a 5 ns step limit the run stopped at 18.53 us, at the start of phi1. With 10 ns the steps
 just before phi1, phi2 and the end of phiq reached 2.4 to 3.2 ns, because the thresholds watch the
 slow dly and qdly ramps. The testbenches keep the 2 ns limit.
+
+Stops at the zcd's fine crossing
+--------------------------------
+tt, ss_cold and ff at 25 C, conversion and wakeup benches without the zero-crossing aid: the runs
+stopped at tt at 92.25 us, at ff with 25 C at 21.31 us and in the ss_cold wake-up at 20.40 us, each
+150 to 400 ns into phi2, with "timestep too small" in an npn13G2 of the front end or the bias. The
+last accepted points, saved from a copy of each run, show the zcd's output and vxhi in mid-swing at
+the fine crossing, and the fine sink's gate gf, its switch node and the shared fine reference line
+irf pulled down together by 3 to 4 mV a step through the switch's gate overlap, while vx moves by
+less than 0.1 mV a step. The kick on irf reaches the bias loop, and the Newton iterate leaves the
+npn13G2's range. A 1 pF capacitor on irf inside the ramp carried the ss_cold wake-up through and
+moved the ff stop at 25 C from 21.31 us to 38.03 us (a clock-edge cascade), but the ff_hot
+conversion then stopped at 105.25 us, and the core_alone bench's fine ramp no longer started within
+its window, since its 100 nA reference charges the capacitor for about 6 us. The capacitor is not
+kept. The testbench's zero-crossing aid (see "Conversion stopped at a coarse crossing") carries the
+three wake-ups through, but in CI the records still stopped with it, at tt at 144.26 us and at
+ss_cold at 114.41 us, and ff at 25 C stops at 42.22 us. This is open.
+

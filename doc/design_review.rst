@@ -164,8 +164,9 @@ whole-macro runs. Each run named below is a bench of the project.
        XOR, so its offset enters the two halves of a conversion with opposite signs. The
        cross-coupled loads are at a ratio of 0.5 in stages 1 and 2 and gone from stage 3, and no
        sample shows hysteresis. The drift that chopping leaves comes from the zcd's delay at the
-       fine slope: -0.021 +/- 0.006 fC at -40 C and +0.037 +/- 0.017 fC at 125 C, 17 of 30 samples
-       over the 0.032 fC line (open, see the pending list).
+       fine slope. With stage-1 loads of twice the area it is -0.020 +/- 0.002 fC at -40 C, every
+       sample within the 0.032 fC line, and +0.033 +/- 0.009 fC at 125 C, 9 of 30 samples over it,
+       worst 0.069 fC (open, see the pending list).
      - zcd_trip bench, 30 samples (rows zcd_drift_cold and zcd_drift_hot)
    * - V5
      - ss_cold, release from power-down: the phases run while vcm is at 0.03 V, and QA carries about
@@ -186,14 +187,27 @@ whole-macro runs. Each run named below is a bench of the project.
      - The vx residue at the end of phi2 is -0.88 mV against the plan's 0.5 mV, and the phases with
        the shifters draw 5 uA against 2 uA.
      - minor
-     - Phases and the clock shifter now draw 1.94 uA at tt (2.50 uA at ff). The residue is still over
-       the plan's line.
+     - Phases and the clock shifter now draw 1.94 uA at tt (2.50 uA at ff), within the plan. The
+       residue is still over the plan's line: -1.38 mV at tt and -0.66 mV at ss_cold (core bench,
+       signoff sim and ``make crossings``, with the zero-crossing aid); open, see the pending list.
      - core bench (vx_residue_mv)
    * - V8
      - Every whole-macro run stops in an npn13G2, and a 256-cycle record costs 50 to 75 CPU-minutes.
      - serious
-     - Fewer stages and edges in phasegen and the ramp, and KLU.
-     - core, wakeup and conversion benches at three corners
+     - Cause: one time point spans a cascade of switching stages, and PSP103's Newton overshoot
+       grows stage by stage until an npn13G2 turns non-finite. Cure in the design: phasegen from 62
+       to 40 MOS and the ramp from 63 to 25 (one non-overlap ramp, static zen, a precharged
+       crossing latch), and KLU. Cure in the testbench: a breakpoint every 1 ns through power-up,
+       and a zero-crossing aid that reads vx and vcm and keeps the step short as the zcd trips;
+       without it the runs stop at the fine crossing (tt at 92.25 us). With both, the wake-up
+       finishes at all three corners, and earlier signoff sim runs finished the record at tt
+       (0.666/256) and ss_cold (0.272/256), but in the CI run of the committed benches the records
+       stopped at tt (144.26 us) and ss_cold (114.41 us), and ff at 25 C stops at 42.22 us. CPU
+       reached: 57 CPU-minutes a record at tt and 81 at ss_cold against 15 (the aid costs about 5
+       times the CPU of a run without it). Open, see the pending list (conversion_typical,
+       conversion_corners, cpu_time).
+     - conversion and wakeup benches at three corners (CI), core bench (signoff sim), core
+       configuration (core_bitstream at 25 C)
    * - V9
      - zcd_trip bench, tt: the zcd's delay at the fine slope is 7.3 to 9.8 ns from -40 to 125 C, and
        its coarse-crossing delay 4.7 to 5.7 ns, against the plan's 5 ns and 5.5 ns.

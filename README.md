@@ -33,10 +33,32 @@ of `signoff sim` or `make crossings` (doc/crossings.rst). The last column gives 
 
 | Figure | Bench | Corner | Value | Limit |
 |---|---|---|---|---|
-@@RESULTS@@
+| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | not measured in CI: the records stop (tt 144.26 us, ss_cold 114.41 us) or run out of time (ff_hot); earlier signoff sim runs of a previous testbench: 0.666 at tt, 0.272 at ss_cold | 3/256 |
+| VDDA current averaged over a conversion, composed | conversion | tt | not measured in CI; 51.6 uA in the earlier signoff sim run | 80 uA |
+| dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.141 mV (CI) | 0.4 mV |
+| Wake-up, dVBE within 0.5 mV, worst corner | wakeup | ss_cold | 7.49 us (CI) | 20 us |
+| Power-down VDDA current, clock running | powerdown | ff_hot | 14.0 nA (CI) | 100 nA |
+| Bias start-up, worst of fast and slow ramp | startup | ss_cold | 12.3 us (CI) | 20 us |
+| Charge into vx from its reset switch, worst of 3.0, 3.3 and 3.6 V | injection | three corners | -0.100 fC (CI) | +/-0.13 fC |
+| Supply coefficient of that charge, worst | injection | three corners | 0.045 fC/V (CI) | +/-0.053 fC/V |
+| Kickback into vo over a quantizer pulse, worst | kickback | three corners, three temperatures | -0.0061 fC (CI) | +/-0.025 fC |
+| zcd drift 25 C to -40 C after trim, worst of 30 samples | zcd_trip | tt | -0.025 fC a cycle (CI) | +/-0.032 fC |
+| zcd drift 25 C to 125 C after trim, worst of 30 samples | zcd_trip | tt | 0.069 fC a cycle (CI), not met | +/-0.032 fC |
+| Cycles whose fine ramp is still running when phi2 ends | core_alone | three corners | 0 (CI) | 0 |
+| Core charge error, mean over 16 cycles | core | tt | -0.246 fC a cycle (signoff sim) | (0.2 fC is 1/256) |
+| vx residue at the end of phi2 | core | tt | -1.38 mV (signoff sim) | (plan: 0.5 mV) |
+| vcm | core | tt | 1.008 V (signoff sim) | (plan: 0.85 to 1.15 V) |
+| Control outputs unknown after reset | logic | none | 0 (CI) | 0 |
 
 Not met or not measured yet, each with its reason in `signoff/pending`:
-@@OPEN@@
+- The whole-macro conversion does not finish in CI: every record stops with "timestep too small"
+  in an npn13G2 as the zcd trips, even with the testbench's zero-crossing aid, so the
+  specification's main row (`conversion_typical`) and the average current are not measured.
+- A record costs about 57 CPU-minutes at tt, far over the plan's budget; the ripple rows are not
+  measured, because nine records do not fit CI's time.
+- The zcd's drift to 125 C after the trim is over its line in 9 of 30 samples.
+- The model, the control's flow, the core layout, the planted faults and the datasheet are not built.
+- The resolution is about 0.19 C per count, not the specification's 0.1 C (see the design review).
 
 ## Ports
 ## Ports
@@ -60,11 +82,18 @@ Not met or not measured yet, each with its reason in `signoff/pending`:
 On a fresh machine of this kind two commands do everything:
 
     make          # builds the control for co-simulation, converts once at typical, prints the reading
-    make test     # CI's check: the measurement tests, then signoff run on signoff/hackle_therm.toml
+    make test     # CI's check: the measurement tests, then signoff run on both configurations
 
-`make` prints the count of ones, the predicted mean `mu_pred` and `error_lsb`, the difference in
-1/256 between the count and the mean predicted from the VBE and dVBE simulated in the same run.
-`make convert CORNER=ss_cold` runs another corner.
+There is no real-number model yet, so `make` runs the transistors: one 256-cycle record, about an
+hour of one core at tt. It prints the count of ones, the predicted mean `mu_pred` and `error_lsb`,
+the difference in 1/256 between the count and the mean predicted from the VBE and dVBE simulated in
+the same run. `make convert CORNER=ss_cold` runs another corner. `make crossings` runs the shortest
+bench of each block at four crossings of the ranges, outside CI (doc/crossings.rst), and
+`make logic` runs the control's Icarus bench alone.
+
+The control holds the phases (clk_a high) for the first 12 of its 20 wake-up cycles, so that no
+block switches before the bias and vcm are up, and the zcd is chopped with the same swap_h that
+exchanges the front end's currents at half length.
 
 ## Tools
 
@@ -73,16 +102,28 @@ The project uses what the machine has installed: ngspice 45 with its XSPICE code
 PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages (make, tcl, tcllib, rsync) and stops
 with an error where one of the others is missing.
 
-Sign-off is the `signoff` command, which the project needs but does not contain. `signoff run`
-simulates every bench of `signoff/hackle_therm.toml` at the typical, slow-cold and fast-hot corners,
-holds each figure to the specification's limits in `signoff/hackle_therm.limits.toml` (an unchanged
-copy of the locked limits) and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
+Sign-off is the `signoff` command, which the project needs but does not contain. `make signoff`
+runs `signoff run` on its two configurations side by side: `signoff/hackle_therm.toml` (the whole
+macro, kind models) simulates every bench at the typical, slow-cold and fast-hot corners, and
+`signoff/core.toml` (kind analog) holds the core's own row, `core_bitstream`, at 25 C at every
+corner. Each holds its figures to the specification's limits in an unchanged copy of the locked
+limits file and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, with its reason.
 
-The last `.ci/run` on a clean clone took 2604 s of wall time on 8 cores and ended SIGNOFF OPEN:
-dvbe_mismatch, powerdown_current, bias_startup and logic_reset passed, and every other row failed
-under its pending entry. The tt conversion alone takes about 36 CPU-minutes before it stops. The
-ripple bench is stopped in CI by its 5-minute time-out.
+The whole-macro benches carry two time-step aids in `benches/include/macro.sp`, which no block
+sees: a breakpoint every 1 ns through power-up, and a zero-crossing source that reads vx and vcm
+and keeps the step short while the zcd trips. Without the second, the records stop at the zcd's
+crossings; with it, a record costs about five times the CPU (doc/design_failures.rst).
+
+CPU of each bench at one corner, one core (schematic): a conversion record about 57 CPU-minutes at tt
+and 81 at ss_cold with the aid; wakeup about 10 to 17 CPU-minutes; core about 20 CPU-minutes with
+the aid (3.6 without); core_alone about 4.5 CPU-minutes; frontend about 4 CPU-seconds a sample;
+zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side.
+
+The last `.ci/run` on a clean clone took 6193 s of wall time on 8 cores (09:17 to 11:00 UTC) and
+ended SIGNOFF FAIL: the tt records stopped, so `conversion_typical` and `average_current` failed
+without a pending row. Their rows were added to `signoff/pending` afterwards, with the CI figures;
+`.ci/run` has not been run again since, so it is not yet shown green.
 
 ## Layout of the repository
 
@@ -93,4 +134,4 @@ ripple bench is stopped in CI by its 5-minute time-out.
 | benches/ | ngspice testbenches, and the Tcl measurements that read their samples |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the crossings run |

@@ -28,7 +28,9 @@ Rpu_steps pu_steps 0 1k
 * neither, and drives its own capacitor with a charge that grows e-fold every 7.4 mV of vx above
 * vcm, clamped to +/-0.1 V, so the truncation error of that charge keeps the step short while vx
 * comes down to vcm. It is a time-step aid of the testbench and no part of the macro; it moves a
-* 42 us core-bench charge error at tt by 0.003 fC a cycle and costs about 5 times its CPU.
+* 42 us core-bench charge error at tt by 0.003 fC a cycle and costs about 5 times its CPU. It is
+* no cure: with it the CI records still stopped (tt at 144.26 us, ss_cold at 114.41 us), so the
+* fine crossing must be mended in the ramp and bias, and this source then removed.
 Bzcd_steps zcd_steps 0 V = exp(max(min(v(xtop.xcore.vx)-v(xtop.vcm),0.1),-0.1)/7.4m)
 Czcd_steps zcd_steps 0 1p
 

@@ -85,7 +85,8 @@ On a fresh machine of this kind two commands do everything:
     make test     # CI's check: the measurement tests, then signoff run on both configurations
 
 There is no real-number model yet, so `make` runs the transistors: one 256-cycle record, about an
-hour of one core at tt. It prints the count of ones, the predicted mean `mu_pred` and `error_lsb`,
+hour of one core at tt. In CI's run the tt record stopped at 144.26 us (see below), and then `make`
+prints no reading. When the record finishes it prints the count of ones, the predicted mean `mu_pred` and `error_lsb`,
 the difference in 1/256 between the count and the mean predicted from the VBE and dVBE simulated in
 the same run. `make convert CORNER=ss_cold` runs another corner. `make crossings` runs the shortest
 bench of each block at four crossings of the ranges, outside CI (doc/crossings.rst), and
@@ -121,7 +122,8 @@ the aid (3.6 without); core_alone about 4.5 CPU-minutes; frontend about 4 CPU-se
 zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side.
 
 The last `.ci/run` on a clean clone took 6193 s of wall time on 8 cores (09:17 to 11:00 UTC) and
-ended SIGNOFF FAIL: the tt records stopped, so `conversion_typical` and `average_current` failed
+ended with `make test` failing: `signoff/hackle_therm.toml` gave SIGNOFF FAIL and `signoff/core.toml`
+SIGNOFF OPEN (the last line printed), because the tt records stopped, so `conversion_typical` and `average_current` failed
 without a pending row. Their rows were added to `signoff/pending` afterwards, with the CI figures;
 `.ci/run` has not been run again since, so it is not yet shown green.
 

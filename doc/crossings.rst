@@ -11,9 +11,12 @@ outside CI, on the schematic, without mismatch:
 - ff_wcs: fast MOS with wcs passives and npn13G2, VDDA 3.6 V, 125 C.
 
 The last two are defined in ``benches/crossings.toml``. Each bench writes its figures to
-``build/crossings/BENCH.txt``. The figures below are copied from those files, from runs of the
-benches and circuits as committed with this file. Where a run broke, the bench was mended and run
-again, and the mend is given; the runs not made are listed at the end.
+``build/crossings/BENCH.txt``. The tables below are copied from those files, from one run of
+``make crossings`` on the schematic, with the benches and circuits as committed with this file.
+Both configurations simulate with ``method=gear reltol=1e-4 klu``. The earlier runs at reltol 5e-4
+stopped in the whole-macro benches with "timestep too small" as the zcd tripped (see Design
+failures, "Crossing stops: three attempts, and reltol 1e-4"). Where a block bench broke, it was
+mended and run again, and the mend is given.
 
 Bias and start-up
 -----------------
@@ -208,8 +211,6 @@ VDDA current of the whole macro in power-down with the bench clock running (limi
 Whole-macro core and wake-up
 ----------------------------
 
-These two benches carry the testbench's zero-crossing aid.
-
 Wake-up, dVBE within 0.5 mV of its final value after release (limit 20 us), with the front-end
 current's peak against its final value (V5 asks for at most 2 times):
 
@@ -221,32 +222,84 @@ current's peak against its final value (V5 asks for at most 2 times):
      - vcm settled (us)
      - first phase after release (us)
      - front-end peak ratio
+     - final dVBE (mV)
    * - ss_cold
      - 7.49
      - 7.49
      - 12.53
      - 1.39
+     - 69.903
    * - ff_hot at 3.0 V
-     - stopped
-     -
-     -
-     -
+     - 6.49
+     - 8.49
+     - 12.54
+     - 1.00
+     - 122.67
    * - ss_bcs
      - 6.49
      - 6.49
      - 12.52
      - 1.00
+     - 69.864
    * - ff_wcs
      - 6.49
      - 8.49
      - 12.54
      - 1.00
+     - 122.73
 
-At ff_hot with VDDA at 3.0 V the wake-up run stopped at 34.27 us, in a conversion cycle after the
-wake-up, with "timestep too small" in the front end's npn13G2, the same numerical stop as the
-conversion records at ff (see the design notes). It is not mended and stays open.
+dVBE settles within 20 us at every crossing, and the front-end peak stays below 2 times its
+final value.
 
-Core bench, ss_cold: charge error -0.073 fC a cycle (worst cycle -0.090 fC), vx residue at the end
-of phi2 -0.66 mV, vcm 0.967 V. The other three crossings of the core bench (ff_hot at 3.0 V, ss_bcs
-and ff_wcs) have not run to their end: the runs were stopped to free the cores for CI. They are
-listed as open.
+In the core bench, the charge error is the mean over the counted cycles and vcm the mean at the end
+of phi2. The other figures are those of the worst cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - charge error (fC a cycle)
+     - worst cycle (fC)
+     - vx residue, end of phi2 (mV)
+     - vo charge in phi1 (fC)
+     - zcd tail shift (mV)
+     - vcm (V)
+   * - ss_cold
+     - -0.077
+     - -0.094
+     - -0.67
+     - -1.82
+     - -0.22
+     - 0.967
+   * - ff_hot at 3.0 V
+     - -0.706
+     - -0.773
+     - -2.95
+     - -2.31
+     - -1.37
+     - 0.990
+   * - ss_bcs
+     - -0.199
+     - -0.242
+     - -1.22
+     - -2.19
+     - -0.44
+     - 0.956
+   * - ff_wcs
+     - -0.359
+     - -0.394
+     - -1.71
+     - -2.15
+     - -0.83
+     - 1.023
+
+The vx residue is over the plan's 0.5 mV at every crossing, which the pending list carries. The
+charge error grows from ss_cold through
+ss_bcs and ff_wcs to ff_hot at 3.0 V, where it is about nine times the ss_cold figure, and the vx
+residue and the zcd tail shift grow in the same order. vcm agrees with the bias bench to the digits
+shown.
+
+Runs not made
+-------------
+
+None. Every bench ran at every crossing.

@@ -274,7 +274,8 @@ truncation error keeps the step short through the crossing. Its charge grows e-f
 vx above vcm, so every approach from above is stepped finely, and it costs more Newton iterations
 than a run without it. A narrower aid, 1 uC times tanh((vx - vcm - 10 mV)/10 mV) on a 1 F
 capacitor, stopped the tt conversion at 34.36 us, on "timestep too small" in the front end's QB
-(1454 CPU-s), where the run without an aid finishes, so the exponential aid stays.
+(1454 CPU-s), where the run without an aid finishes, so the exponential aid stayed. It has since
+been removed (see "Crossing stops: three attempts, and reltol 1e-4").
 
 Larger step limits stop at the phase generator's thresholds
 -----------------------------------------------------------
@@ -297,5 +298,43 @@ conversion then stopped at 105.25 us, and the core_alone bench's fine ramp no lo
 its window, since its 100 nA reference charges the capacitor for about 6 us. The capacitor is not
 kept. The testbench's zero-crossing aid (see "Conversion stopped at a coarse crossing") carries the
 three wake-ups through, but in CI the records still stopped with it, at tt at 144.26 us and at
-ss_cold at 114.41 us, and ff at 25 C stops at 42.22 us. This is open.
+ss_cold at 114.41 us, and ff at 25 C stops at 42.22 us. The aid is now removed; see the next section.
+
+Crossing stops: three attempts, and reltol 1e-4
+-----------------------------------------------
+Runs: the first 150 us of the conversion testbench (supplies, control, wake-up, reset and about 125
+counted cycles), run directly in ngspice 45 from a copy of a signoff run folder with the 256-cycle
+measurements left out, gear, KLU, seed 1, no zero-crossing aid. With reltol 5e-4 the runs stopped at
+tt at 92.25 us, at ss_cold at 20.40 us and at ff with 25 C at 54.03 us; ff_hot reached 150 us (785
+CPU-s). Saving every node over the last 0.3 us before each stop showed one of two places:
+
+- the fine crossing: vxhi falling through 3.0 to 3.2 V, the zcd's output stage g in mid-swing, gf,
+  the fine switch node and irf falling 7 to 9 mV a step, steps of 0.7 to 2 ns;
+- the coarse crossing: vo rising 16 mV a step on the coarse current, the zcd's g rising 0.45 V in one
+  1.6 to 1.8 ns step, before vxhi has moved.
+
+In both the accepted steps look calm, and the next step fails: Newton's iterate, with no voltage
+limiting in PSP103, runs away through the zcd and the ramp, reaches the front end through vx and
+the capacitor plates, which sit on na and nb in phi2, and turns the npn13G2 non-finite. ngspice
+then retries from that iterate and cannot recover.
+
+1. A dummy on the fine switch node (fine switch 0.6/0.45 um, a shorted 0.3/0.45 um dummy driven by
+   vxhi_b), to cancel the channel charge that pulls irf down: tt stopped at 19.37 us, ff at 25 C at
+   18.22 us and ss_cold at 135.17 us, at the fine crossing. Not kept.
+2. A skewed vxhi_b inverter in the ramp (0.3/2 um PMOS, 0.6/0.45 um NMOS, threshold near 1 V), so
+   that the fine switch opens before the sink's gate is grounded and irf never sees a path to
+   ground: no stop at the fine crossing, but tt stopped at 38.11 us and ss_cold at 78.16 us at coarse
+   crossings; ff at 25 C reached 150 us. Not kept, since it leaves the stops and moves the fine
+   sink's turn-off.
+3. reltol 1e-4 with KLU and the netlists unchanged: tt, ss_cold, ff_hot and ff at 25 C all reached
+   150 us, with 1158 to 1214 CPU-s each, about 8 CPU-s a simulated microsecond (5e-4 without the aid:
+   about 5; 5e-4 with the aid: about 25 on the core bench).
+
+reltol 1e-4 is now the [spice] option of both configurations, and the testbench carries no
+zero-crossing aid. Its accuracy cost, by runs of the core bench at tt (signoff sim, schematic): the
+charge error is -0.249 fC a cycle and the vx residue -1.39 mV, against -0.246 fC and -1.38 mV at 5e-4
+with the aid. It is a way through, not the cure that the crossing cascades need: the steps stay long
+until a stage of the zcd is already moving. The 256-cycle records then finished at tt, ss_cold and
+ff_hot (signoff sim, schematic) in about 39 minutes of one core each on a loaded machine, against
+the plan's 15 (see the pending list).
 

@@ -188,26 +188,25 @@ whole-macro runs. Each run named below is a bench of the project.
        the shifters draw 5 uA against 2 uA.
      - minor
      - Phases and the clock shifter now draw 1.94 uA at tt (2.50 uA at ff), within the plan. The
-       residue is still over the plan's line: -1.38 mV at tt and -0.66 mV at ss_cold (core bench,
-       signoff sim and ``make crossings``, with the zero-crossing aid); open, see the pending list.
+       residue is still over the plan's line: -1.39 mV at tt and -2.36 mV at ff_hot (core bench,
+       signoff sim), and -0.67 to -2.95 mV at the four crossings (``make crossings``); open, see
+       the pending list.
      - core bench (vx_residue_mv)
    * - V8
      - Every whole-macro run stops in an npn13G2, and a 256-cycle record costs 50 to 75 CPU-minutes.
      - serious
      - Cause: one time point spans a cascade of switching stages, and PSP103's Newton overshoot
-       grows stage by stage until an npn13G2 turns non-finite. Cure in the design: phasegen from 62
-       to 40 MOS and the ramp from 63 to 25 (one non-overlap ramp, static zen, a precharged
-       crossing latch), and KLU. Cure in the testbench: a breakpoint every 1 ns through power-up,
-       and a zero-crossing aid that reads vx and vcm and keeps the step short as the zcd trips;
-       without it the runs stop at the fine crossing (tt at 92.25 us). With both, the wake-up
-       finishes at all three corners, and earlier signoff sim runs finished the record at tt
-       (0.666/256) and ss_cold (0.272/256), but in the CI run of the committed benches the records
-       stopped at tt (144.26 us) and ss_cold (114.41 us), and ff at 25 C stops at 42.22 us. CPU
-       reached: 57 CPU-minutes a record at tt and 81 at ss_cold against 15 (the aid costs about 5
-       times the CPU of a run without it). Open, see the pending list (conversion_typical,
-       conversion_corners, cpu_time).
-     - conversion and wakeup benches at three corners (CI), core bench (signoff sim), core
-       configuration (core_bitstream at 25 C)
+       grows stage by stage until an npn13G2 turns non-finite. In the design: phasegen from 62 to
+       40 MOS and the ramp from 63 to 25 (one non-overlap ramp, static zen, a precharged crossing
+       latch). In the testbench: a breakpoint every 1 ns through power-up. In the solver: KLU and
+       reltol 1e-4 in both configurations, in place of the zero-crossing aid, which is removed.
+       At 5e-4 the runs still stopped at the zcd's coarse and fine crossings, and two circuit
+       changes at the fine switch moved the stops without removing them. With 1e-4 the records
+       finish at tt, ss_cold and ff_hot (1.67, 1.73 and 1.59/256), the core configuration's at
+       25 C, and the wake-up and core benches at the four crossings. CPU reached: about 39 minutes
+       of one core a record at every corner, against 15; open, see the pending list (cpu_time).
+     - conversion bench at three corners (signoff sim and CI), core configuration (core_bitstream
+       at 25 C), wakeup and core benches (``make crossings``)
    * - V9
      - zcd_trip bench, tt: the zcd's delay at the fine slope is 7.3 to 9.8 ns from -40 to 125 C, and
        its coarse-crossing delay 4.7 to 5.7 ns, against the plan's 5 ns and 5.5 ns.

@@ -22,17 +22,6 @@ Rvdd vdd_dc vdd 0.5
 * other node sees it.
 Vpu_steps pu_steps 0 pulse(0 1m 0 1n 1n 1p 2.001n 300)
 Rpu_steps pu_steps 0 1k
-* Fine and coarse crossings: when the zcd trips, its output, the ramp's switches and the fine
-* reference line move within one or two steps, and a step that spans them stopped the run (tt at
-* 92.25 us, ss_cold at 79.16 us, ss_cold wake-up at 20.40 us). This source reads vx and vcm, loads
-* neither, and drives its own capacitor with a charge that grows e-fold every 7.4 mV of vx above
-* vcm, clamped to +/-0.1 V, so the truncation error of that charge keeps the step short while vx
-* comes down to vcm. It is a time-step aid of the testbench and no part of the macro; it moves a
-* 42 us core-bench charge error at tt by 0.003 fC a cycle and costs about 5 times its CPU. It is
-* no cure: with it the CI records still stopped (tt at 144.26 us, ss_cold at 114.41 us), so the
-* fine crossing must be mended in the ramp and bias, and this source then removed.
-Bzcd_steps zcd_steps 0 V = exp(max(min(v(xtop.xcore.vx)-v(xtop.vcm),0.1),-0.1)/7.4m)
-Czcd_steps zcd_steps 0 1p
 
 * CLOCK AND CONTROL INPUTS
 * Rising clock edges at 0.5 us + k us, falling edges at whole microseconds.

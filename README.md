@@ -33,8 +33,9 @@ of `signoff sim` or `make crossings` (doc/crossings.rst). The last column gives 
 
 | Figure | Bench | Corner | Value | Limit |
 |---|---|---|---|---|
-| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | not measured in CI: the records stop (tt 144.26 us, ss_cold 114.41 us) or run out of time (ff_hot); earlier signoff sim runs of a previous testbench: 0.666 at tt, 0.272 at ss_cold | 3/256 |
-| VDDA current averaged over a conversion, composed | conversion | tt | not measured in CI; 51.6 uA in the earlier signoff sim run | 80 uA |
+| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.67, 1.73, 1.59 (signoff sim) | 3/256 |
+| The same, core configuration at 25 C | conversion | tt, ss_cold, ff_hot | 1.67, 1.03, 1.50 (signoff sim) | 3/256 |
+| VDDA current averaged over a conversion, composed | conversion | tt | 59.6 uA (signoff sim) | 80 uA |
 | dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.141 mV (CI) | 0.4 mV |
 | Wake-up, dVBE within 0.5 mV, worst corner | wakeup | ss_cold | 7.49 us (CI) | 20 us |
 | Power-down VDDA current, clock running | powerdown | ff_hot | 14.0 nA (CI) | 100 nA |
@@ -45,22 +46,19 @@ of `signoff sim` or `make crossings` (doc/crossings.rst). The last column gives 
 | zcd drift 25 C to -40 C after trim, worst of 30 samples | zcd_trip | tt | -0.025 fC a cycle (CI) | +/-0.032 fC |
 | zcd drift 25 C to 125 C after trim, worst of 30 samples | zcd_trip | tt | 0.069 fC a cycle (CI), not met | +/-0.032 fC |
 | Cycles whose fine ramp is still running when phi2 ends | core_alone | three corners | 0 (CI) | 0 |
-| Core charge error, mean over 16 cycles | core | tt | -0.246 fC a cycle (signoff sim) | (0.2 fC is 1/256) |
-| vx residue at the end of phi2 | core | tt | -1.38 mV (signoff sim) | (plan: 0.5 mV) |
+| Core charge error, mean over 16 cycles | core | tt, ff_hot | -0.249, -0.505 fC a cycle (signoff sim) | (0.2 fC is 1/256) |
+| vx residue at the end of phi2 | core | tt, ff_hot | -1.39, -2.36 mV (signoff sim) | (plan: 0.5 mV) |
 | vcm | core | tt | 1.008 V (signoff sim) | (plan: 0.85 to 1.15 V) |
 | Control outputs unknown after reset | logic | none | 0 (CI) | 0 |
 
 Not met or not measured yet, each with its reason in `signoff/pending`:
-- The whole-macro conversion does not finish in CI: every record stops with "timestep too small"
-  in an npn13G2 as the zcd trips, even with the testbench's zero-crossing aid, so the
-  specification's main row (`conversion_typical`) and the average current are not measured.
-- A record costs about 57 CPU-minutes at tt, far over the plan's budget; the ripple rows are not
-  measured, because nine records do not fit CI's time.
+- A record costs about 39 minutes of one core at every corner, far over the plan's budget; the
+  ripple rows are not measured, because nine records do not fit CI's time.
 - The zcd's drift to 125 C after the trim is over its line in 9 of 30 samples.
+- The vx residue at the end of phi2 is over the plan's 0.5 mV.
 - The model, the control's flow, the core layout, the planted faults and the datasheet are not built.
 - The resolution is about 0.19 C per count, not the specification's 0.1 C (see the design review).
 
-## Ports
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -84,11 +82,10 @@ On a fresh machine of this kind two commands do everything:
     make          # builds the control for co-simulation, converts once at typical, prints the reading
     make test     # CI's check: the measurement tests, then signoff run on both configurations
 
-There is no real-number model yet, so `make` runs the transistors: one 256-cycle record, about an
-hour of one core at tt. In CI's run the tt record stopped at 144.26 us (see below), and then `make`
-prints no reading. When the record finishes it prints the count of ones, the predicted mean `mu_pred` and `error_lsb`,
-the difference in 1/256 between the count and the mean predicted from the VBE and dVBE simulated in
-the same run. `make convert CORNER=ss_cold` runs another corner. `make crossings` runs the shortest
+There is no real-number model yet, so `make` runs the transistors: one 256-cycle record, about 40
+minutes of one core at tt. It prints the count of ones, the predicted mean `mu_pred` and
+`error_lsb`, the difference in 1/256 between the count and the mean predicted from the VBE and dVBE
+simulated in the same run. `make convert CORNER=ss_cold` runs another corner. `make crossings` runs the shortest
 bench of each block at four crossings of the ranges, outside CI (doc/crossings.rst), and
 `make logic` runs the control's Icarus bench alone.
 
@@ -111,14 +108,14 @@ corner. Each holds its figures to the specification's limits in an unchanged cop
 limits file and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, with its reason.
 
-The whole-macro benches carry two time-step aids in `benches/include/macro.sp`, which no block
-sees: a breakpoint every 1 ns through power-up, and a zero-crossing source that reads vx and vcm
-and keeps the step short while the zcd trips. Without the second, the records stop at the zcd's
-crossings; with it, a record costs about five times the CPU (doc/design_failures.rst).
+Both configurations simulate with `method=gear reltol=1e-4 klu`. At reltol 5e-4 the whole-macro
+records stop with "timestep too small" in an npn13G2 as the zcd trips; at 1e-4 they finish
+(doc/design_failures.rst, "Crossing stops: three attempts, and reltol 1e-4"). The whole-macro
+testbench places a time point every 1 ns through power-up, on a source that no block sees.
 
-CPU of each bench at one corner, one core (schematic): a conversion record about 57 CPU-minutes at tt
-and 81 at ss_cold with the aid; wakeup about 10 to 17 CPU-minutes; core about 20 CPU-minutes with
-the aid (3.6 without); core_alone about 4.5 CPU-minutes; frontend about 4 CPU-seconds a sample;
+Time of each bench at one corner, one core (schematic, signoff sim runs with 8 to 10 runs on the 8
+cores): a conversion record about 39 minutes at tt, ss_cold and ff_hot; wakeup about 4 minutes;
+core about 5 minutes; core_alone about 1.5 minutes; frontend about 4 CPU-seconds a sample;
 zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side.
 
 The last `.ci/run` on a clean clone took 6193 s of wall time on 8 cores (09:17 to 11:00 UTC) and

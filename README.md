@@ -33,9 +33,9 @@ of `signoff sim` or `make crossings` (doc/crossings.rst). The last column gives 
 
 | Figure | Bench | Corner | Value | Limit |
 |---|---|---|---|---|
-| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.67, 1.73, 1.59 (signoff sim) | 3/256 |
-| The same, core configuration at 25 C | conversion | tt, ss_cold, ff_hot | 1.67, 1.03, 1.50 (signoff sim) | 3/256 |
-| VDDA current averaged over a conversion, composed | conversion | tt | 59.6 uA (signoff sim) | 80 uA |
+| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.67, 1.73, 1.59 (CI) | 3/256 |
+| The same, core configuration at 25 C | conversion | tt, ss_cold, ff_hot | 1.67, 1.03, 1.50 (CI) | 3/256 |
+| VDDA current averaged over a conversion, composed | conversion | tt | 59.6 uA (CI) | 80 uA |
 | dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.141 mV (CI) | 0.4 mV |
 | Wake-up, dVBE within 0.5 mV, worst corner | wakeup | ss_cold | 7.49 us (CI) | 20 us |
 | Power-down VDDA current, clock running | powerdown | ff_hot | 14.0 nA (CI) | 100 nA |
@@ -118,11 +118,10 @@ cores): a conversion record about 39 minutes at tt, ss_cold and ff_hot; wakeup a
 core about 5 minutes; core_alone about 1.5 minutes; frontend about 4 CPU-seconds a sample;
 zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side.
 
-The last `.ci/run` on a clean clone took 6193 s of wall time on 8 cores (09:17 to 11:00 UTC) and
-ended with `make test` failing: `signoff/hackle_therm.toml` gave SIGNOFF FAIL and `signoff/core.toml`
-SIGNOFF OPEN (the last line printed), because the tt records stopped, so `conversion_typical` and `average_current` failed
-without a pending row. Their rows were added to `signoff/pending` afterwards, with the CI figures;
-`.ci/run` has not been run again since, so it is not yet shown green.
+The last `.ci/run` on a clean clone (commit 0d2abec) took 2633 s of wall time on 8 cores (16:44 to
+17:28 UTC) and passed: `make test` ended with SIGNOFF OPEN for both configurations, every open
+item being on `signoff/pending`. The three conversion records of each configuration took most of
+that time, about 39 minutes of one core each.
 
 ## Layout of the repository
 

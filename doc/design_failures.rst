@@ -338,3 +338,19 @@ until a stage of the zcd is already moving. The 256-cycle records then finished 
 ff_hot (signoff sim, schematic) in about 39 minutes of one core each on a loaded machine, against
 the plan's 15 (see the pending list).
 
+
+Record CPU over the plan's budget
+---------------------------------
+Every corner, conversion bench at reltol 1e-4: a 256-cycle record takes about 39 minutes of one core
+against the plan's 15. Runs of the first 150 us of the conversion testbench, made as in "Crossing
+stops: three attempts, and reltol 1e-4" with eight runs side by side on the 8 cores, tried two
+solver levers on the unchanged netlists:
+
+- ``set xtrtol=7`` before the transient, at reltol 1e-4: about 30% less CPU a simulated
+  microsecond, but every run stopped on "timestep too small" (tt at 25.10 us, ss_cold at 30.43 us,
+  ff at 25 C at 30.03 us, ff_hot at 71.25 us). Not kept.
+- reltol 2e-4: all four reached 150 us, but with 1329 to 1389 CPU-s against 1158 to 1214 at 1e-4,
+  so the looser tolerance costs more rejected steps than it saves. Not kept.
+
+Together with the thinner phasegen and ramp and the KLU solver, these are the recorded attempts on
+the CPU. The rest must come from fewer time points a cycle in the design, which is open.

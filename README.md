@@ -118,11 +118,11 @@ cores): a conversion record about 39 minutes at tt, ss_cold and ff_hot; wakeup a
 core about 5 minutes; core_alone about 1.5 minutes; frontend about 4 CPU-seconds a sample;
 zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side.
 
-The last `.ci/run` on a clean clone ran on commit 0d2abec and took 2633 s of wall time on 8 cores
-(16:44 to 17:28 UTC). It passed: `make test` ended with SIGNOFF OPEN for both configurations, every
-open item being on `signoff/pending`. The three conversion records of each configuration took most
-of that time, about 39 minutes of one core each. The commits after it change only the documents
-and the wording of pending reasons.
+The last `.ci/run` on a clean clone ran on commit 5b287f4 and took 3061 s of wall time on 8 cores
+(18:10 to 19:01 UTC). It passed: `make test` ended with SIGNOFF OPEN for both configurations, every
+open item being on `signoff/pending`, with the same figures as the run on 0d2abec (2633 s). The
+three conversion records of each configuration took most of that time, 39 to 44 minutes of one
+core each.
 
 ## Layout of the repository
 

@@ -302,7 +302,7 @@ ss_cold at 114.41 us, and ff at 25 C stops at 42.22 us. The aid is now removed; 
 
 Crossing stops: three attempts, and reltol 1e-4
 -----------------------------------------------
-Runs: the first 150 us of the conversion testbench (supplies, control, wake-up, reset and about 125
+Runs (schematic): the first 150 us of the conversion testbench (supplies, control, wake-up, reset and about 125
 counted cycles), run directly in ngspice 45 from a copy of a signoff run folder with the 256-cycle
 measurements left out, gear, KLU, seed 1, no zero-crossing aid. With reltol 5e-4 the runs stopped at
 tt at 92.25 us, at ss_cold at 20.40 us and at ff with 25 C at 54.03 us; ff_hot reached 150 us (785
@@ -344,7 +344,7 @@ Record CPU over the plan's budget
 Every corner, conversion bench at reltol 1e-4: a 256-cycle record takes about 39 minutes of one core
 against the plan's 15. Runs of the first 150 us of the conversion testbench, made as in "Crossing
 stops: three attempts, and reltol 1e-4" with eight runs side by side on the 8 cores, tried two
-solver levers on the unchanged netlists:
+solver levers on the unchanged schematic netlists:
 
 - ``set xtrtol=7`` before the transient, at reltol 1e-4: about 30% less CPU a simulated
   microsecond, but every run stopped on "timestep too small" (tt at 25.10 us, ss_cold at 30.43 us,

@@ -8,7 +8,9 @@ hackle-therm core: charge error, vx residue and held-node charges over 16 cycles
 set num_threads=1
 save v(xtop.na) v(xtop.nb) v(xtop.rst_h) v(xtop.swap_h) v(xtop.vcm) v(bs)
 + v(xtop.xcore.vx) v(xtop.xcore.vo) v(xtop.xcore.vxhi) v(xtop.xcore.xzcd.tail)
-tran 2n 42u 0 2n
+* Steps of at most 10 ns: the logic edges set the step elsewhere (Design failures, "Record CPU:
+* the clock pin buffer and a 10 ns step limit").
+tran 2n 42u 0 10n
 
 * TIMELINE
 let half_analog = vddc / 2

@@ -6,7 +6,9 @@ hackle-therm wake-up: dVBE after power-down release, clock running
 .control
 set num_threads=1
 save v(xtop.na) v(xtop.nb) v(xtop.pd_h) v(xtop.vcm) v(xtop.phi2) @n.xtop.xfront.xmch.nsg13_hv_pmos[ids]
-tran 2n 36u 0 2n
+* Steps of at most 10 ns: the logic edges set the step elsewhere (Design failures, "Record CPU:
+* the clock pin buffer and a 10 ns step limit").
+tran 2n 36u 0 10n
 
 * SAMPLES
 * dVBE is read 3 ns before each falling clock edge, at the end of phi1, from the release on.

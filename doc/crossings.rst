@@ -11,8 +11,12 @@ outside CI, on the schematic, without mismatch:
 - ff_wcs: fast MOS with wcs passives and npn13G2, VDDA 3.6 V, 125 C.
 
 The last two are defined in ``benches/crossings.toml``. Each bench writes its figures to
-``build/crossings/BENCH.txt``. The tables below are copied from those files, from one run of
-``make crossings`` on the schematic, with the benches and circuits as committed with this file.
+``build/crossings/BENCH.txt``. The tables below are copied from those files, from runs of
+``make crossings`` on the schematic, with the benches and circuits as committed with this file:
+the block benches from one run, and the whole-macro benches (powerdown, core and wake-up) from a
+later run of those three, made after their step limit went from 2 ns to 10 ns and the clock pin's
+buffer gave way to its gate load (Design failures, "Record CPU: the clock pin buffer and a 10 ns
+step limit"). At the crossings that run moved no figure by more than 0.004 fC.
 Both configurations simulate with ``method=gear reltol=1e-4 klu``. The earlier runs at reltol 5e-4
 stopped in the whole-macro benches with "timestep too small" as the zcd tripped (see Design
 failures, "Crossing stops: three attempts, and reltol 1e-4"). Where a block bench broke, it was
@@ -272,25 +276,25 @@ of phi2. The other figures are those of the worst cycle.
      - -0.22
      - 0.967
    * - ff_hot at 3.0 V
-     - -0.706
+     - -0.705
      - -0.773
      - -2.95
      - -2.31
      - -1.37
      - 0.990
    * - ss_bcs
-     - -0.199
+     - -0.198
      - -0.242
      - -1.22
      - -2.19
-     - -0.44
+     - -0.43
      - 0.956
    * - ff_wcs
-     - -0.359
+     - -0.356
      - -0.394
      - -1.71
      - -2.15
-     - -0.83
+     - -0.82
      - 1.023
 
 The vx residue is over the plan's 0.5 mV at every crossing, which the pending list carries. The

@@ -53,7 +53,9 @@ Ramp latch flipped at a 5 ns step limit
 ---------------------------------------
 tt: with a 5 ns maximum step the ramp's crossing latch flipped when the preset timer switched, so
 the coarse current never started. This is a numerical effect of the large step, not a circuit event.
-The benches limit the step to 2 ns. The latch itself is not hardened yet.
+The benches then limited the step to 2 ns. Since the crossing latch is precharged (V8 in the design
+review) and the solver runs at reltol 1e-4, the whole-macro benches hold a 10 ns limit (see "Record
+CPU: the clock pin buffer and a 10 ns step limit").
 
 vx reset switch injection
 -------------------------
@@ -281,7 +283,9 @@ Larger step limits stop at the phase generator's thresholds
 -----------------------------------------------------------
 tt: with a 5 ns step limit the run stopped at 18.53 us, at the start of phi1. With 10 ns the steps
 just before phi1, phi2 and the end of phiq reached 2.4 to 3.2 ns, because the thresholds watch the
-slow dly and qdly ramps. The testbenches keep the 2 ns limit.
+slow dly and qdly ramps. The testbenches kept the 2 ns limit. Those runs were at reltol 5e-4; at
+1e-4 the whole-macro benches run with a 10 ns limit (see "Record CPU: the clock pin buffer and a
+10 ns step limit").
 
 Stops at the zcd's fine crossing
 --------------------------------
@@ -341,7 +345,7 @@ the plan's 15 (see the pending list).
 
 Record CPU over the plan's budget
 ---------------------------------
-Every corner, conversion bench at reltol 1e-4: a 256-cycle record takes about 39 minutes of one core
+Every corner, conversion bench at reltol 1e-4: a 256-cycle record took about 39 minutes of one core
 against the plan's 15. Runs of the first 150 us of the conversion testbench, made as in "Crossing
 stops: three attempts, and reltol 1e-4" with eight runs side by side on the 8 cores, tried two
 solver levers on the unchanged schematic netlists:
@@ -353,4 +357,69 @@ solver levers on the unchanged schematic netlists:
   so the looser tolerance costs more rejected steps than it saves. Not kept.
 
 Together with the thinner phasegen and ramp and the KLU solver, these are the recorded attempts on
-the CPU. The rest must come from fewer time points a cycle in the design, which is open.
+the CPU. The rest must come from fewer time points a cycle in the design, which is open; the next
+section gives the changes made since.
+
+
+Record CPU: the clock pin buffer and a 10 ns step limit
+-------------------------------------------------------
+Runs (schematic): the first 40 us of the conversion testbench (supplies, control, wake-up, reset and
+about 16 counted cycles from 23.5 us), run directly in ngspice 45 from a copy of a signoff run
+folder, gear, reltol 1e-4, KLU, seed 1, with about seven runs side by side on the 8 cores, counting
+Newton iterations and time points. At tt with the committed netlists and a 2 ns step limit the run
+took 220,973 iterations and 1661 time points a counted cycle (25 to 40 us): 978 steps a cycle under
+0.1 ns, 255 under 10 ps and 418 at the limit. The points gather at the edges, each cascade stepped
+at 5 to 20 ps for about 3 ns:
+
+- clock fall, about 270 points: the clock pin's kit buffer 34, the up-shifter about 78, and
+  phasegen's cascade (phi1e falling, the preset, the zcd's enable and qdly) about 120;
+- phi1, phi1e and phiq rising, with the quantizer's regeneration and the bitstream, about 205;
+- clock rise about 170; phi2 rising 93; phi2 falling 90; phiq falling 80; phi1 falling 64;
+- the coarse crossing about 115 and the fine crossing about 70.
+
+Changes tried, tt, iterations over the 40 us:
+
+- the clock pin's kit buffer replaced by its gate load, 2 fF: 207,403 (6% fewer), 1609 points a
+  cycle. Kept. The control's clock input cell is its adc_bridge, as for its other inputs, and the
+  buffer drove no node that an analog block sees.
+- the four kit buffers between the control's bridges and the shifters removed: 218,306 (1% fewer).
+  Not kept: they are the control's output cells, and without them an ideal source would drive the
+  shifters.
+- a 5 ns step limit: 200,394; a 10 ns limit: 194,622 (12% fewer), 1350 points a cycle, 109 steps a
+  cycle at the limit. 10 ns kept in the conversion, wake-up, core and power-down benches; the
+  block benches are unchanged.
+- both buffer changes with the 10 ns limit: 177,526 at tt (20% fewer), 179,200 at ss_cold and
+  169,191 at ff_hot, each to 40 us.
+- on top of that, a looser solver: all six runs stopped with "timestep too small" in an npn13G2
+  (QA, QB or the bias's Q1). With ``set xtrtol=7``: tt at 15.342 us and ff_hot at 20.344 us, each
+  after a run of 10 ns steps in phi2 with the fine crossing inside one step, and ss_cold at
+  17.027 us as phi1 ended. With reltol 5e-4: tt at 20.251 us (the fine crossing, vxhi falling),
+  ss_cold at 24.528 us (phi1 rising with the quantizer) and ff_hot at 24.033 us (phi2 rising). The
+  short steps at the edges are what keep the Newton iterate finite, so the solver cannot be
+  loosened with these netlists. Not kept.
+
+Full runs with the pin's gate load and the 10 ns limit (signoff sim, schematic, conversion, core,
+wake-up and power-down at tt, ss_cold and ff_hot, 7 jobs, with 6 to 8 single-thread runs side by
+side on the 8 cores): every run finished. The figures are those of the runs before: error_lsb 1.666,
+1.728 and 1.587/256; the core's charge error -0.247, -0.075 and -0.504 fC a cycle with vx residues
+of -1.39, -0.67 and -2.36 mV; wake-up 6.49, 7.49 and 5.49 us; power-down 0.31, 0.12 and 13.96 nA.
+The crossings of the core, wake-up and power-down benches moved by no more than 0.004 fC
+(``make crossings``). A record took 2201 to 2301 s of wall time, 37 to 38 minutes of one core,
+against 39 to 44 in the last CI run before, which ran 8 jobs side by side: the 40 us runs'
+20% fewer iterations do not all reach the record, and the budget of 15 minutes is still missed by
+2.5 times. What is left is PSP evaluation at every iteration (248 MOS of the project's own and 16 in
+kit cells) through some ten edge cascades a cycle; each change weighed and not yet made (the zcd's
+double inversion of its enable, shared inverters for swap_b, pd_l and phi1e_b, 6-MOS shifters,
+phi2's fall taken on the clock's rise) is estimated, from the points that it would remove, at 2 to
+5%.
+
+Rippled records failed their operating point
+--------------------------------------------
+tt, ripple bench (signoff sim outside CI, from a copy of the configuration under build/ with a
+longer time-out): the 100 mV and 200 mV records stopped at once with "Transient op failed, timestep
+too small" at the bias's Q1. The ripple source started at -pp/2 at 0 s, where VDDA's ramp starts at
+0 V, so the operating point saw -50 or -100 mV on VDDA. In CI the bench fails at its 5-minute
+time-out, so the stop had not been read. The ripple is now 0 V until its first edge at 1.005 us,
+then the same 100 ns square: a 3 us run of the 100 mV record passed its operating point where the
+old source failed it, and a check deck put the two sources within 3e-11 V of each other from
+1.006 us to 250 us.

@@ -203,8 +203,11 @@ whole-macro runs. Each run named below is a bench of the project.
        At 5e-4 the runs still stopped at the zcd's coarse and fine crossings, and two circuit
        changes at the fine switch moved the stops without removing them. With 1e-4 the records
        finish at tt, ss_cold and ff_hot (1.67, 1.73 and 1.59/256), the core configuration's at
-       25 C, and the wake-up and core benches at the four crossings. CPU reached: about 39 minutes
-       of one core a record at every corner, against 15; open, see the pending list (cpu_time).
+       25 C, and the wake-up and core benches at the four crossings. The clock pin's kit buffer
+       gave way to its gate load and the whole-macro benches' step limit went from 2 ns to 10 ns
+       (20% fewer Newton iterations over the first 40 us of a record), with the same figures.
+       CPU reached: 37 to 38 minutes of one core a record at every corner (signoff sim), against
+       15; open, see the pending list (cpu_time).
      - conversion bench at three corners (signoff sim and CI), core configuration (core_bitstream
        at 25 C), wakeup and core benches (``make crossings``)
    * - V9

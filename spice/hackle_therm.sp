@@ -4,8 +4,10 @@
 + result11 result10 result9 result8 result7 result6 result5 result4 result3 result2 result1 result0 bs
 
 
-* CLOCK INPUT CELL
-Xin_clk clk_l clk VDD VSS sg13g2_buf_1 ; smallest buffer, the clock pin load
+* CLOCK PIN
+* The control's clock input cell is the adc_bridge, as for its other inputs. A kit buffer here
+* cost 34 time points on each clock edge for no node that the analog blocks see.
+Cpin_clk clk VSS 2f ; gate of the smallest kit buffer
 
 * CONTROL
 * hackle_ctrl runs in Icarus through d_cosim; the bridges stand for its own cells' pins.
@@ -13,7 +15,7 @@ Xin_clk clk_l clk VDD VSS sg13g2_buf_1 ; smallest buffer, the clock pin load
 * Bridge edges of 2 ns: with 1 ns the kit buffers behind them stop on "timestep too small".
 .model from_logic dac_bridge(out_low=0 out_high={vddl} t_rise=2n t_fall=2n)
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/hackle_ctrl.vvp"]
-Ain [clk_l rst_n start osr1 osr0 bs] [clk_d rst_n_d start_d osr1_d osr0_d bs_d] to_logic
+Ain [clk rst_n start osr1 osr0 bs] [clk_d rst_n_d start_d osr1_d osr0_d bs_d] to_logic
 Actrl [clk_d rst_n_d start_d osr1_d osr0_d bs_d]
 + [clk_a_d pd_d swap_d rst_d busy_d done_d
 +  r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] control

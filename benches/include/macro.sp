@@ -5,11 +5,14 @@
 .param ripple_pp=0 start_at=2.2u
 Vvdda vdda_dc vdda_ripple pwl(0 0 0.5u {vdd})
 * With no ripple the source is a plain 0 V: a pulse of zero height would still put a breakpoint on
-* each of its 5 ns-spaced edges for the whole run.
+* each of its 5 ns-spaced edges for the whole run. The ripple is 0 V until its first edge at
+* 1.005 us, so that the operating point at 0 s sees no negative VDDA (a pulse starting at -pp/2
+* failed it), then a 100 ns square of +/-pp/2 with 1 ns edges, repeated to the end.
 .if (ripple_pp == 0)
 Vripple vdda_ripple 0 0
 .else
-Vripple vdda_ripple 0 pulse({-ripple_pp/2} {ripple_pp/2} 1.005u 1n 1n 49n 100n)
+Vripple vdda_ripple 0 pwl(0 0 1.005u 0 1.006u {ripple_pp/2} 1.055u {ripple_pp/2}
++ 1.056u {-ripple_pp/2} 1.105u {-ripple_pp/2} 1.106u {ripple_pp/2}) r=1.006u
 .endif
 Rvdda vdda_dc vdda 0.5
 Vvdd vdd_dc 0 pwl(0 0 0.5u {vddl})

@@ -29,7 +29,7 @@ powers down to leakage between conversions.
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice at the
 corner named: "CI" marks a figure of the last `.ci/run` (`signoff run`), and a bench name alone one
-of `signoff sim` or `make crossings` (doc/crossings.rst). The last column gives the limit.
+of `signoff sim` or `make crossings` ("Crossings of the ranges" in doc/). The last column gives the limit.
 
 | Figure | Bench | Corner | Value | Limit |
 |---|---|---|---|---|
@@ -52,8 +52,8 @@ of `signoff sim` or `make crossings` (doc/crossings.rst). The last column gives 
 | Control outputs unknown after reset | logic | none | 0 (CI) | 0 |
 
 Not met or not measured yet, each with its reason in `signoff/pending`:
-- A record costs about 39 minutes of one core at every corner, far over the plan's budget; the
-  ripple rows are not measured, because nine records do not fit CI's time.
+- A record costs 37 to 38 minutes of one core at every corner, far over the plan's budget of 15;
+  the ripple rows are not measured in CI, because nine records do not fit its time.
 - The zcd's drift to 125 C after the trim is over its line in 9 of 30 samples.
 - The vx residue at the end of phi2 is over the plan's 0.5 mV.
 - The model, the control's flow, the core layout, the planted faults and the datasheet are not built.
@@ -82,11 +82,11 @@ On a fresh machine of this kind two commands do everything:
     make          # builds the control for co-simulation, converts once at typical, prints the reading
     make test     # CI's check: the measurement tests, then signoff run on both configurations
 
-There is no real-number model yet, so `make` runs the transistors: one 256-cycle record, about 40
+There is no real-number model yet, so `make` runs the transistors: one 256-cycle record, about 38
 minutes of one core at tt. It prints the count of ones, the predicted mean `mu_pred` and
 `error_lsb`, the difference in 1/256 between the count and the mean predicted from the VBE and dVBE
 simulated in the same run. `make convert CORNER=ss_cold` runs another corner. `make crossings` runs the shortest
-bench of each block at four crossings of the ranges, outside CI (doc/crossings.rst), and
+bench of each block at four crossings of the ranges, outside CI ("Crossings of the ranges" in doc/), and
 `make logic` runs the control's Icarus bench alone.
 
 The control holds the phases (clk_a high) for the first 12 of its 20 wake-up cycles, so that no
@@ -110,12 +110,14 @@ means that everything that failed is listed in `signoff/pending`, with its reaso
 
 Both configurations simulate with `method=gear reltol=1e-4 klu`. At reltol 5e-4 the whole-macro
 records stop with "timestep too small" in an npn13G2 as the zcd trips; at 1e-4 they finish
-(doc/design_failures.rst, "Crossing stops: three attempts, and reltol 1e-4"). The whole-macro
-testbench places a time point every 1 ns through power-up, on a source that no block sees.
+(Design failures, "Crossing stops: three attempts, and reltol 1e-4"). The whole-macro
+benches limit the step to 10 ns (the block benches set their own), and the whole-macro testbench
+places a time point every 1 ns through power-up, on a source that no block sees
+(Design failures, "Record CPU: the clock pin buffer and a 10 ns step limit").
 
-Time of each bench at one corner, one core (schematic, signoff sim runs with 8 to 10 runs on the 8
-cores): a conversion record about 39 minutes at tt, ss_cold and ff_hot; wakeup about 4 minutes;
-core about 5 minutes; core_alone about 1.5 minutes; frontend about 4 CPU-seconds a sample;
+Time of each bench at one corner, one core (schematic, signoff sim runs with 6 to 8 runs on the 8
+cores): a conversion record 37 to 38 minutes at tt, ss_cold and ff_hot; wakeup about 3.5 minutes;
+core about 4.5 minutes; powerdown about 40 s; core_alone about 1.5 minutes; frontend about 4 CPU-seconds a sample;
 zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side.
 
 The last `.ci/run` on a clean clone ran on commit 5b287f4 and took 3061 s of wall time on 8 cores

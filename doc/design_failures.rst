@@ -413,13 +413,27 @@ double inversion of its enable, shared inverters for swap_b, pd_l and phi1e_b, 6
 phi2's fall taken on the clock's rise) is estimated, from the points that it would remove, at 2 to
 5%.
 
-Rippled records failed their operating point
---------------------------------------------
+Rippled records failed their operating point, then stopped at the source's repeats
+-----------------------------------------------------------------------------------
 tt, ripple bench (signoff sim outside CI, from a copy of the configuration under build/ with a
 longer time-out): the 100 mV and 200 mV records stopped at once with "Transient op failed, timestep
 too small" at the bias's Q1. The ripple source started at -pp/2 at 0 s, where VDDA's ramp starts at
 0 V, so the operating point saw -50 or -100 mV on VDDA. In CI the bench fails at its 5-minute
-time-out, so the stop had not been read. The ripple is now 0 V until its first edge at 1.005 us,
-then the same 100 ns square: a 3 us run of the 100 mV record passed its operating point where the
-old source failed it, and a check deck put the two sources within 3e-11 V of each other from
-1.006 us to 250 us.
+time-out, so the stop had not been read.
+
+The first mend held the ripple at 0 V until its first edge at 1.005 us and then repeated one 100 ns
+period of a PWL source (``r=``). Its operating point held, but three of the five rippled records
+that ran stopped with "timestep too small" and a step of 1.25e-20 s: tt at 200 mV at 246.706 us,
+ff_hot at 100 mV at 258.306 us and at 200 mV at 249.006 us, each at the PWL's repeat point, where
+the period's last point and the next period's first fall on the same instant. tt and ss_cold at
+100 mV finished: 113 and 90 ones, against 113 and 91 in the quiet records, so a shift of 0 and
+1/256. Over the 233 counted cycles that ff_hot at 100 mV ran, its bitstream held 132 ones, as the
+quiet record's first 233 cycles did.
+
+The ripple is now a pulse from 0 V up to pp, with VDDA's DC pp/2 below vdd, so VDDA is vdd - pp/2
+until 1.005 us and then the same square as before; a check deck put it within 1e-15 V of the
+-pp/2 to +pp/2 pulse from 1.005 us to 285 us. With it the ripple bench (signoff sim, outside CI)
+finished at tt and ff_hot: 113 and 145 ones in each of the quiet, 100 mV and 200 mV records, a
+shift of 0/256. At ss_cold the records ran with the repeating PWL and all three finished: 91 ones
+quiet, 90 at 100 mV and 89 at 200 mV, shifts of 1 and 2/256. A quiet record took 32 to 33 minutes
+of one core and a rippled one 45 to 52, with six runs on the 8 cores.

@@ -3,16 +3,17 @@
 * VDDA carries an optional square ripple, locked to the clock: its edges lie 5 ns after each falling
 * clock edge, the edge that ends phi1 and samples the front end.
 .param ripple_pp=0 start_at=2.2u
-Vvdda vdda_dc vdda_ripple pwl(0 0 0.5u {vdd})
+* The ripple is a 100 ns square of pp with 1 ns edges, from 0 V up, and VDDA's DC sits pp/2 below
+* vdd, so that VDDA alternates between vdd + pp/2 and vdd - pp/2 from 1.005 us on, and the operating
+* point at 0 s sees no negative VDDA (a pulse from -pp/2 failed it). A repeating PWL made the same
+* wave, but three of its runs stopped at 247 to 258 us, each at a repeat point with a 1.25e-20 s step.
 * With no ripple the source is a plain 0 V: a pulse of zero height would still put a breakpoint on
-* each of its 5 ns-spaced edges for the whole run. The ripple is 0 V until its first edge at
-* 1.005 us, so that the operating point at 0 s sees no negative VDDA (a pulse starting at -pp/2
-* failed it), then a 100 ns square of +/-pp/2 with 1 ns edges, repeated to the end.
+* each of its 5 ns-spaced edges for the whole run.
+Vvdda vdda_dc vdda_ripple pwl(0 0 0.5u {vdd - ripple_pp/2})
 .if (ripple_pp == 0)
 Vripple vdda_ripple 0 0
 .else
-Vripple vdda_ripple 0 pwl(0 0 1.005u 0 1.006u {ripple_pp/2} 1.055u {ripple_pp/2}
-+ 1.056u {-ripple_pp/2} 1.105u {-ripple_pp/2} 1.106u {ripple_pp/2}) r=1.006u
+Vripple vdda_ripple 0 pulse(0 {ripple_pp} 1.005u 1n 1n 49n 100n)
 .endif
 Rvdda vdda_dc vdda 0.5
 Vvdd vdd_dc 0 pwl(0 0 0.5u {vddl})

@@ -405,9 +405,10 @@ side on the 8 cores): every run finished. The figures are those of the runs befo
 of -1.39, -0.67 and -2.36 mV; wake-up 6.49, 7.49 and 5.49 us; power-down 0.31, 0.12 and 13.96 nA.
 The crossings of the core, wake-up and power-down benches moved by no more than 0.004 fC
 (``make crossings``). A record took 2201 to 2301 s of wall time, 37 to 38 minutes of one core,
-against 39 to 44 in the last CI run before, which ran 8 jobs side by side: the 40 us runs'
-20% fewer iterations do not all reach the record, and the budget of 15 minutes is still missed by
-2.5 times. What is left is PSP evaluation at every iteration (248 MOS of the project's own and 16 in
+against 39 to 44 in the last CI run before, which ran 8 jobs side by side. In the CI run on the
+change (``.ci/run`` on a clean clone, 8 jobs, the same figures) the six records took 1885 to
+2134 s, 31 to 36 minutes, and the whole run 2339 s against 3061 s. The budget of 15 minutes is
+still missed by more than 2 times. What is left is PSP evaluation at every iteration (248 MOS of the project's own and 16 in
 kit cells) through some ten edge cascades a cycle; each change weighed and not yet made (the zcd's
 double inversion of its enable, shared inverters for swap_b, pd_l and phi1e_b, 6-MOS shifters,
 phi2's fall taken on the clock's rise) is estimated, from the points that it would remove, at 2 to

@@ -51,9 +51,11 @@ Findings on the plan
    * - R6
      - Fourteen 256-cycle records fill most of the 30-minute CI aim.
      - serious
-     - Not achieved. One 256-cycle record of the schematic costs about an hour of CPU at tt,
-       because XSPICE holds trtol at 1 beside the co-simulated control. The ripple records stop at a
-       time-out in CI and stay on the pending list.
+     - Not achieved. One 256-cycle record of the schematic first cost about an hour of CPU at tt,
+       because XSPICE holds trtol at 1 beside the co-simulated control; it now costs 31 to 38
+       minutes (see V8). A rippled record costs 45 to 52 minutes, so the ripple bench stops at
+       its time-out in CI and stays on the pending list; outside CI (signoff sim, schematic) its
+       shift is 0, 1 and 0/256 at tt, ss_cold and ff_hot.
      - CI wall time in the README; pending list (cpu_time, ripple_100mv)
    * - R7
      - After power-down the bs latch holds a stale decision and the first decision has no overdrive.
@@ -80,8 +82,10 @@ Findings on the plan
    * - R11
      - Ripple at the final crossing depends on the integrator state, so it is not a DC error.
      - minor
-     - Budget line of 0.1 mV at vx during the fine phase.
-     - ripple bench
+     - Budget line of 0.1 mV at vx during the fine phase. The ripple bench, outside CI, shows a
+       shift of the 256-cycle count of 0 to 1/256 at 100 mV and 0 to 2/256 at 200 mV over the
+       three corners; the vx line itself is not measured.
+     - ripple bench (signoff sim outside CI; not in CI, see the pending list)
    * - R12
      - 0.1 C per count cannot be reached with this transfer and 4096 cycles.
      - minor
@@ -206,8 +210,8 @@ whole-macro runs. Each run named below is a bench of the project.
        25 C, and the wake-up and core benches at the four crossings. The clock pin's kit buffer
        gave way to its gate load and the whole-macro benches' step limit went from 2 ns to 10 ns
        (20% fewer Newton iterations over the first 40 us of a record), with the same figures.
-       CPU reached: 37 to 38 minutes of one core a record at every corner (signoff sim), against
-       15; open, see the pending list (cpu_time).
+       CPU reached: 31 to 36 minutes of one core a record at every corner in CI (37 to 38 in
+       signoff sim with 7 jobs), against 15; open, see the pending list (cpu_time).
      - conversion bench at three corners (signoff sim and CI), core configuration (core_bitstream
        at 25 C), wakeup and core benches (``make crossings``)
    * - V9

@@ -35,7 +35,7 @@ of `signoff sim` or `make crossings` ("Crossings of the ranges" in doc/). The la
 |---|---|---|---|---|
 | 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.67, 1.73, 1.59 (CI) | 3/256 |
 | The same, core configuration at 25 C | conversion | tt, ss_cold, ff_hot | 1.67, 1.03, 1.50 (CI) | 3/256 |
-| VDDA current averaged over a conversion, composed | conversion | tt | 59.6 uA (CI) | 80 uA |
+| VDDA current averaged over a conversion, composed | conversion | tt | 59.7 uA (CI) | 80 uA |
 | Shift of the 256-cycle count under 100 mV pp of VDDA ripple | ripple, outside CI | tt, ss_cold, ff_hot | 0, 1, 0 (signoff sim; ss_cold with the earlier ripple source) | 2/256 |
 | The same under 200 mV pp (stretch row) | ripple, outside CI | tt, ss_cold, ff_hot | 0, 2, 0 (same runs) | 2/256 |
 | dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.141 mV (CI) | 0.4 mV |
@@ -54,7 +54,7 @@ of `signoff sim` or `make crossings` ("Crossings of the ranges" in doc/). The la
 | Control outputs unknown after reset | logic | none | 0 (CI) | 0 |
 
 Not met or not measured yet, each with its reason in `signoff/pending`:
-- A record costs 37 to 38 minutes of one core at every corner, far over the plan's budget of 15;
+- A record costs 31 to 36 minutes of one core at every corner in CI, far over the plan's budget of 15;
   the ripple rows are not measured in CI, because nine records do not fit its time; outside CI
   they are met at the three corners.
 - The zcd's drift to 125 C after the trim is over its line in 9 of 30 samples.
@@ -119,16 +119,16 @@ places a time point every 1 ns through power-up, on a source that no block sees
 (Design failures, "Record CPU: the clock pin buffer and a 10 ns step limit").
 
 Time of each bench at one corner, one core (schematic, signoff sim runs with 6 to 8 runs on the 8
-cores): a conversion record 37 to 38 minutes at tt, ss_cold and ff_hot; wakeup about 3.5 minutes;
+cores): a conversion record 37 to 38 minutes at tt, ss_cold and ff_hot (31 to 36 in CI); wakeup about 3.5 minutes;
 core about 4.5 minutes; powerdown about 40 s; core_alone about 1.5 minutes; frontend about 4 CPU-seconds a sample;
 zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side, a quiet
 one 32 to 33 minutes and a rippled one 45 to 52 (with 6 runs on the 8 cores).
 
-The last `.ci/run` on a clean clone ran on commit 5b287f4 and took 3061 s of wall time on 8 cores
-(18:10 to 19:01 UTC). It passed: `make test` ended with SIGNOFF OPEN for both configurations, every
-open item being on `signoff/pending`, with the same figures as the run on 0d2abec (2633 s). The
-three conversion records of each configuration took most of that time, 39 to 44 minutes of one
-core each.
+The last `.ci/run` on a clean clone ran on commit ea6bb3f and took 2339 s of wall time on 8 cores
+(00:48 to 01:27 UTC on 2026-12-24), with nothing else running. It passed: `make test` ended with
+SIGNOFF OPEN for both configurations, every open item being on `signoff/pending`, with the same
+figures as the run before on 5b287f4 (3061 s). The three conversion records of each configuration
+took most of that time, 31 to 36 minutes of one core each (39 to 44 on 5b287f4).
 
 ## Layout of the repository
 

@@ -379,7 +379,8 @@ at 5 to 20 ps for about 3 ns:
 
 Changes tried, tt, iterations over the 40 us:
 
-- the clock pin's kit buffer replaced by its gate load, 2 fF: 207,403 (6% fewer), 1609 points a
+- the clock pin's kit buffer replaced by its gate load (2 fF in the 40 us runs, 2.26 fF, the
+  Liberty figure of the buffer's input, in the committed netlist): 207,403 (6% fewer), 1609 points a
   cycle. Kept. The control's clock input cell is its adc_bridge, as for its other inputs, and the
   buffer drove no node that an analog block sees.
 - the four kit buffers between the control's bridges and the shifters removed: 218,306 (1% fewer).
@@ -398,7 +399,7 @@ Changes tried, tt, iterations over the 40 us:
   short steps at the edges are what keep the Newton iterate finite, so the solver cannot be
   loosened with these netlists. Not kept.
 
-Full runs with the pin's gate load and the 10 ns limit (signoff sim, schematic, conversion, core,
+Full runs with the pin's 2 fF gate load and the 10 ns limit (signoff sim, schematic, conversion, core,
 wake-up and power-down at tt, ss_cold and ff_hot, 7 jobs, with 6 to 8 single-thread runs side by
 side on the 8 cores): every run finished. The figures are those of the runs before: error_lsb 1.666,
 1.728 and 1.587/256; the core's charge error -0.247, -0.075 and -0.504 fC a cycle with vx residues

@@ -7,9 +7,9 @@
 * vdd, so that VDDA alternates between vdd + pp/2 and vdd - pp/2 from 1.005 us on, and the operating
 * point at 0 s sees no negative VDDA (a pulse from -pp/2 failed it). A repeating PWL made the same
 * wave, but three of its runs stopped at 247 to 258 us, each at a repeat point with a 1.25e-20 s step.
+Vvdda vdda_dc vdda_ripple pwl(0 0 0.5u {vdd - ripple_pp/2})
 * With no ripple the source is a plain 0 V: a pulse of zero height would still put a breakpoint on
 * each of its 5 ns-spaced edges for the whole run.
-Vvdda vdda_dc vdda_ripple pwl(0 0 0.5u {vdd - ripple_pp/2})
 .if (ripple_pp == 0)
 Vripple vdda_ripple 0 0
 .else

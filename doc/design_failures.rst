@@ -379,8 +379,7 @@ at 5 to 20 ps for about 3 ns:
 
 Changes tried, tt, iterations over the 40 us:
 
-- the clock pin's kit buffer replaced by its gate load (2 fF in the 40 us runs, 2.26 fF, the
-  Liberty figure of the buffer's input, in the committed netlist): 207,403 (6% fewer), 1609 points a
+- the clock pin's kit buffer replaced by its gate load, 2 fF: 207,403 (6% fewer), 1609 points a
   cycle. Kept. The control's clock input cell is its adc_bridge, as for its other inputs, and the
   buffer drove no node that an analog block sees.
 - the four kit buffers between the control's bridges and the shifters removed: 218,306 (1% fewer).
@@ -414,6 +413,18 @@ kit cells) through some ten edge cascades a cycle; each change weighed and not y
 double inversion of its enable, shared inverters for swap_b, pd_l and phi1e_b, 6-MOS shifters,
 phi2's fall taken on the clock's rise) is estimated, from the points that it would remove, at 2 to
 5%.
+
+Records stopped with the clock pin at 2.26 fF
+---------------------------------------------
+CI (``.ci/run`` on a clean clone of 24a2849, schematic): with the clock pin's load raised from 2 fF
+to 2.26 fF, the Liberty figure of sg13g2_buf_1's input, the ss_cold conversion record stopped at
+177.399 us ("timestep too small", 1.25e-20 s, in the front end's QA) and the core configuration's
+ff_hot record at 25 C at 161.218 us (QB). The same netlists with 2 fF finished every record in CI
+on ea6bb3f and in signoff sim. So a record's finishing at reltol 1e-4 and a 10 ns step limit
+depends on its trajectory, not on a margin: a 0.26 fF change on a node that no analog block sees
+moved two records onto a stop. The load is back at 2 fF. The cause of the 1.25e-20 s steps, the
+same size as at the ripple source's repeat points, is not found yet; it is open with the record's
+CPU (see the pending list, cpu_time).
 
 Rippled records failed their operating point, then stopped at the source's repeats
 -----------------------------------------------------------------------------------

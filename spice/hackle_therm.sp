@@ -7,7 +7,7 @@
 * CLOCK PIN
 * The control's clock input cell is the adc_bridge, as for its other inputs. A kit buffer here
 * cost 34 time points on each clock edge for no node that the analog blocks see.
-Cpin_clk clk VSS 2.26f ; pin A of sg13g2_buf_1 in the kit's typical Liberty
+Cpin_clk clk VSS 2f ; about pin A of sg13g2_buf_1 (2.26 fF in the kit's typical Liberty); 2.26 fF stopped two CI records
 
 * CONTROL
 * hackle_ctrl runs in Icarus through d_cosim; the bridges stand for its own cells' pins.

@@ -124,8 +124,13 @@ core about 4.5 minutes; powerdown about 40 s; core_alone about 1.5 minutes; fron
 zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side, a quiet
 one 32 to 33 minutes and a rippled one 45 to 52 (with 6 runs on the 8 cores).
 
-The last `.ci/run` on a clean clone ran on commit ea6bb3f and took 2339 s of wall time on 8 cores
-(00:48 to 01:27 UTC on 2026-12-24), with nothing else running. It passed: `make test` ended with
+The last `.ci/run` on a clean clone ran on commit 24a2849 and failed (SIGNOFF FAIL for both
+configurations, 2196 s): with the clock pin's load at 2.26 fF in place of 2 fF, the ss_cold
+conversion and the core configuration's ff_hot record stopped with "timestep too small" (Design
+failures, "Records stopped with the clock pin at 2.26 fF"). The load is back at 2 fF, so the
+netlists and benches are again those of ea6bb3f, apart from comments; CI has not been run again
+on the final commit. The run on ea6bb3f took 2339 s of wall time on 8 cores (00:48 to 01:27 UTC on
+2026-12-24), with nothing else running. It passed: `make test` ended with
 SIGNOFF OPEN for both configurations, every open item being on `signoff/pending`, with the same
 figures as the run before on 5b287f4 (3061 s). The three conversion records of each configuration
 took most of that time, 31 to 36 minutes of one core each (39 to 44 on 5b287f4).

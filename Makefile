@@ -2,12 +2,13 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hackle_therm.toml
 CORNER ?= tt
 
-.PHONY: all convert test unit signoff clean logic crossings
+.PHONY: all convert test unit signoff clean logic crossings records
 
 all: convert
 
 include mk/rtl.mk
 include mk/crossings.mk
+include mk/records.mk
 
 # One conversion at a corner, printing the count, the predicted mean and the error
 convert: build/hackle_ctrl.vvp

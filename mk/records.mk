@@ -1,0 +1,18 @@
+# RECORDS AT THE SUPPLY ENDS
+# The conversion bench at the other supply end of each corner, outside CI, one bench a job
+# (make -j 4 runs them side by side; each bench runs its quiet and rippled records on two cores).
+# A record that finishes at one point only by its trajectory will not survive the extracted core,
+# so each must finish here too.
+RECORD_POINTS := tt_3v0 tt_3v6 ss_cold_3v6 ff_hot_3v0
+record_corner = $(word 1,$(subst _3v, ,$(1)))
+record_vdd = 3.$(lastword $(subst _3v, ,$(1)))
+
+build/records/%.txt: build/hackle_ctrl.vvp
+	mkdir -p build/records
+	$(SIGNOFF) sim -j 1 --out build/records/$* $(CONFIG) conversion \
+	    --corner $(call record_corner,$*) --at vdd=$(call record_vdd,$*) > $@.partial 2>&1 || \
+	    { cat $@.partial; exit 1; }
+	mv $@.partial $@
+
+records: $(foreach point,$(RECORD_POINTS),build/records/$(point).txt)
+	cat $^

@@ -2,13 +2,15 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hackle_therm.toml
 CORNER ?= tt
 
-.PHONY: all convert test unit signoff clean logic crossings records
+.PHONY: all convert test unit signoff clean logic crossings records ripple200
 
 all: convert
 
 include mk/rtl.mk
 include mk/crossings.mk
 include mk/records.mk
+include mk/budget.mk
+include mk/runs.mk
 
 # One conversion at a corner, printing the count, the predicted mean and the error
 convert: build/hackle_ctrl.vvp

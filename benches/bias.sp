@@ -1,8 +1,10 @@
 bias currents, common-mode level and its recovery from charge steps
 .include spice/bias.sp
 .param step_v=1
+.csparam vddc={vdd}
 
-Vdd vdda 0 {vdd}
+* VDDA steps up by 0.1 V at 4 us, for the supply coefficient.
+Vdd vdda 0 pwl(0 {vdd} 4u {vdd} 4.1u {vdd + 0.1})
 Vpd pd 0 0
 Xb vdda 0 pd vbp vbpc vcm izcd irc irf bias
 
@@ -26,8 +28,8 @@ XCk kick vcm cap_cmim w=5.16e-6 l=5.16e-6  ; 40 fF
 
 .control
 set num_threads=1
-save v(vcm) i(vdd) i(vmz) i(vmc) i(vmf)
-tran 1n 3.5u 0 2n
+save v(vcm) i(vdd) i(vmz) i(vmc) i(vmf) @n.xb.xm7.nsg13_hv_pmos[ids]
+tran 1n 44u 0 2n
 
 * SETTLED VALUES BEFORE THE FIRST STEP
 meas tran vcm_v find v(vcm) at=1.99u
@@ -49,5 +51,18 @@ let rise_residue = 1e6*abs(after_rise - vcm_v)
 let fall_residue = 1e6*abs(after_fall - before_fall)
 echo "vcm_recovery_uv = $&rise_residue"
 echo "vcm_recovery_uv = $&fall_residue"
+
+* VCM BRANCH AND SUPPLY COEFFICIENT
+* The branch current is that of XM7, which feeds vref. The coefficient compares vcm 4 us after the
+* 0.1 V supply step with vcm just before it.
+meas tran branch find @n.xb.xm7.nsg13_hv_pmos[ids] at=3.99u
+meas tran vcm_before find v(vcm) at=3.99u
+meas tran vcm_after find v(vcm) at=44u
+let vcm_branch_ua = 1e6 * abs(branch)
+let vcm_supply_mv_per_v = 1e3 * (vcm_after - vcm_before) / 0.1
+let vcm_branch_per_izcd = vcm_branch_ua / izcd_ua
+echo "vcm_branch_ua = $&vcm_branch_ua"
+echo "vcm_branch_per_izcd = $&vcm_branch_per_izcd"
+echo "vcm_supply_mv_per_v = $&vcm_supply_mv_per_v"
 .endc
 .end

@@ -1,10 +1,12 @@
 # Figures of the CBSC core, from the per-cycle samples that the core deck writes.
 #
-# One line a counted cycle:
-#   cycle K BS VHIGH VLOW VO_START VX_START VO_HELD VX_HELD VX_END VCM_END TAIL_HELD TAIL_CROSS
-# VO_START and VX_START are taken just after phi1 begins, VO_HELD, VX_HELD, VHIGH, VLOW and
-# TAIL_HELD at the end of phi1, VX_END and VCM_END at the end of phi2, TAIL_CROSS at the final
+# One line a cycle:
+#   cycle K SWAP BS VHIGH VLOW VO_START VX_START VO_HELD VX_HELD VX_END VCM_END TAIL_HELD TAIL_CROSS
+# VO_START and VX_START are taken just after phi1 begins, SWAP, BS, VHIGH, VLOW, VO_HELD, VX_HELD
+# and TAIL_HELD at the end of phi1, VX_END and VCM_END at the end of phi2, TAIL_CROSS at the final
 # crossing. Voltages in V.
+
+source [file join [file dirname [file normalize [info script]]] samples.tcl]
 
 namespace eval core {
     variable unit 40e-15          ;# Cu
@@ -17,33 +19,26 @@ proc core::fail {message} {
 }
 
 proc core::read_samples {path} {
-    if {![file readable $path]} {
-        fail "no sample file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
+    set lines [samples::read $path [dict create cycle [lrepeat 13 number]]]
     set cycles {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        if {[lindex $words 0] ne "cycle" || [llength $words] != 13} {
-            fail "line $line_number: cannot read '$line'"
+    foreach line $lines {
+        set fields [lrange $line 1 end]
+        lassign $fields k swap bs
+        if {$swap ni {0 1} || $bs ni {0 1}} {
+            fail "cycle $k: swap and bs are 0 or 1"
         }
-        foreach word [lrange $words 1 end] {
-            if {![string is double -strict $word]} {
-                fail "line $line_number: '$word' is not a number"
-            }
+        lappend cycles $fields
+    }
+    set cycles [lsort -real -index 0 $cycles]
+    foreach this [lrange $cycles 0 end-1] next [lrange $cycles 1 end] {
+        if {[lindex $next 0] != [lindex $this 0] + 1} {
+            fail "cycle [lindex $this 0] is not followed by the next cycle"
         }
-        lappend cycles [lrange $words 1 end]
     }
     if {[llength $cycles] < 2} {
         fail "$path has fewer than two cycles"
     }
-    return [lsort -integer -index 0 $cycles]
+    return $cycles
 }
 
 proc core::worst {values} {
@@ -54,43 +49,63 @@ proc core::worst {values} {
     return $found
 }
 
+proc core::mean {values} {
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    return [expr {$sum / [llength $values]}]
+}
+
+# CHARGE ERROR
 # The state is vo - vx at the end of phi1, while vx is held. A cycle's transfer moves it by
-# Cu/C_I times VBE on a one and by -alpha Cu/C_I times dVBE on a zero.
+# Cu/C_I times VBE on a one and by -alpha Cu/C_I times dVBE on a zero. Each transfer belongs to
+# the swap state of its own cycle, and the chopped error is the mean of the two states' means.
 proc core::figures {cycles} {
     variable unit
     variable integrating
     variable alpha
 
     set errors {}
+    set by_state {0 {} 1 {}}
+    foreach this [lrange $cycles 0 end-1] next [lrange $cycles 1 end] {
+        lassign $this k swap bs high low vo_start vx_start vo_held vx_held
+        set state [expr {$vo_held - $vx_held}]
+        set next_state [expr {[lindex $next 7] - [lindex $next 8]}]
+        set ideal [expr {$bs ? $unit / $integrating * $high : -$alpha * $unit / $integrating * ($high - $low)}]
+        set error [expr {$integrating * ($next_state - $state - $ideal)}]
+        lappend errors $error
+        dict lappend by_state $swap $error
+    }
+    foreach swap {0 1} name {low high} {
+        if {[llength [dict get $by_state $swap]] == 0} {
+            fail "no transfer with swap $name"
+        }
+    }
+    set low_mean [mean [dict get $by_state 0]]
+    set high_mean [mean [dict get $by_state 1]]
+
     set residues {}
     set held {}
     set tails {}
-    set vcm 0.0
-    foreach this [lrange $cycles 0 end-1] next [lrange $cycles 1 end] {
-        lassign $this k bs high low vo_start vx_start vo_held vx_held vx_end vcm_end tail_held tail_cross
-        set state [expr {$vo_held - $vx_held}]
-        set next_state [expr {[lindex $next 6] - [lindex $next 7]}]
-        set ideal [expr {$bs ? $unit / $integrating * $high : -$alpha * $unit / $integrating * ($high - $low)}]
-        lappend errors [expr {$integrating * ($next_state - $state - $ideal)}]
-    }
+    set vcm {}
     foreach this $cycles {
-        lassign $this k bs high low vo_start vx_start vo_held vx_held vx_end vcm_end tail_held tail_cross
+        lassign $this k swap bs high low vo_start vx_start vo_held vx_held vx_end vcm_end tail_held tail_cross
         lappend residues [expr {$vx_end - $vcm_end}]
         lappend held [expr {$integrating * (($vo_held - $vx_held) - ($vo_start - $vx_start))}]
         lappend tails [expr {$tail_cross - $tail_held}]
-        set vcm [expr {$vcm + $vcm_end}]
+        lappend vcm $vcm_end
     }
-    set mean 0.0
-    foreach error $errors { set mean [expr {$mean + $error}] }
-    set mean [expr {$mean / [llength $errors]}]
 
     return [dict create \
-        charge_error_fc [expr {1e15 * $mean}] \
+        charge_error_fc [expr {1e15 * ($low_mean + $high_mean) / 2}] \
+        charge_error_swap_low_fc [expr {1e15 * $low_mean}] \
+        charge_error_swap_high_fc [expr {1e15 * $high_mean}] \
         charge_error_worst_fc [expr {1e15 * [worst $errors]}] \
+        transfers_swap_low [llength [dict get $by_state 0]] \
+        transfers_swap_high [llength [dict get $by_state 1]] \
         vx_residue_mv [expr {1e3 * [worst $residues]}] \
         vo_phi1_charge_fc [expr {1e15 * [worst $held]}] \
         zcd_tail_shift_mv [expr {1e3 * [worst $tails]}] \
-        vcm_v [expr {$vcm / [llength $cycles]}]]
+        vcm_v [mean $vcm]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

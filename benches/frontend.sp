@@ -69,5 +69,7 @@ echo "current_ratio_ppm = $&ratio_ppm"
 echo "dvbe_error_mv = $&dvbe_error"
 echo "dvbe_early_mv = $&early"
 echo "dvbe_error_rest_mv = $&rest"
+let vbe_mv = 1000*vbe_high
+echo "vbe_mv = $&vbe_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-quantizer: net charge into the integrator over one phiq pulse, vo from 0.75 to 1.35 V
+quantizer: net charge into the integrator over one phiq pulse, vo from 0.65 to 1.35 V
 .include spice/sampler.sp
 .include spice/ramp.sp
 .include spice/quantizer.sp
@@ -62,10 +62,11 @@ set num_threads=1
 save v(vo) v(vx) v(phiq) v(bs_h) i(vprobe)
 
 * SWEEP OF VO
-* The window spans the whole pulse and 250 ns of precharge, as in phi1. The leakage of vo over an
-* equal window without a pulse is taken off; at 125 C on the fast corner it is up to 0.02 fC.
+* The window spans the whole pulse and 250 ns of precharge, as in phi1, and the charge includes
+* what vo leaks over it. The leakage alone is read over an equal window without a pulse.
 set worst_kept = 0
-foreach level 0.75 0.85 0.95 1.05 1.15 1.25 1.35
+set leak_kept = 0
+foreach level 0.65 0.75 0.85 0.95 1.05 1.15 1.25 1.35
   alterparam vo_start=$level
   reset
   tran 0.2n 850n 0 0.5n
@@ -73,14 +74,19 @@ foreach level 0.75 0.85 0.95 1.05 1.15 1.25 1.35
   meas tran q_leak integ i(vprobe) from=450n to=850n
   meas tran vo_at find v(vo) at=50n
   meas tran decision find v(bs_h) at=190n
-  let charge = 1e15 * (q_ci - q_leak)
-  let leakage = 1e15 * q_leak
-  echo "vo $&vo_at V, bs_h $&decision V: $&charge fC, leakage $&leakage fC"
+  let charge = 1e15 * q_ci
+  let leakage = 1e12 * q_leak / 400e-9
+  echo "vo $&vo_at V, bs_h $&decision V: $&charge fC, leakage $&leakage pA"
   let kept = $worst_kept
   if abs(charge) > abs(kept)
     set worst_kept = "$&charge"
   end
+  let kept = $leak_kept
+  if abs(leakage) > abs(kept)
+    set leak_kept = "$&leakage"
+  end
 end
+echo "vo_leakage_worst_pa = $leak_kept"
 echo "kickback_worst_fc = $worst_kept"
 .endc
 .end

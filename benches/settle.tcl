@@ -1,11 +1,4 @@
-# Settling time of a sampled node voltage after a release, from the samples that a deck writes.
-#
-# Sample file, one record per line:
-#   release T          time of the release (s)
-#   sample T V         the node sampled once a cycle (s, V)
-#   tolerance V        band around the final value (V)
-# The final value is the last sample. The settling time runs from the release to the first
-# sample after which every sample stays inside the band.
+source [file join [file dirname [info script]] samples.tcl]
 
 namespace eval settle {}
 
@@ -13,31 +6,17 @@ proc settle::fail {message} {
     return -code error -errorcode {SETTLE INPUT} $message
 }
 
+# Lines: release T, tolerance V (the band around the last sample) and sample T V, once a cycle.
 proc settle::read_samples {path} {
-    if {![file readable $path]} {
-        fail "no sample file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set data [dict create samples {}]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        foreach word [lrange $words 1 end] {
-            if {![string is double -strict $word]} {
-                fail "line $line_number: '$word' is not a number"
-            }
+    foreach line [samples::read $path {release number tolerance number sample {number number}}] {
+        set values [lassign $line keyword]
+        if {$keyword eq "sample"} {
+            dict lappend data samples $values
+            continue
         }
-        switch -- [lindex $words 0]/[llength $words] {
-            release/2   { dict set data release [lindex $words 1] }
-            tolerance/2 { dict set data tolerance [lindex $words 1] }
-            sample/3    { dict lappend data samples [lrange $words 1 2] }
-            default     { fail "line $line_number: cannot read '$line'" }
-        }
+        if {[dict exists $data $keyword]} { fail "$path has two $keyword lines" }
+        dict set data $keyword [lindex $values 0]
     }
     foreach key {release tolerance} {
         if {![dict exists $data $key]} { fail "$path has no $key line" }
@@ -48,6 +27,7 @@ proc settle::read_samples {path} {
     return $data
 }
 
+# From the release to the first sample after which every sample stays inside the band
 proc settle::time {data} {
     set samples [lsort -real -index 0 [dict get $data samples]]
     set release [dict get $data release]

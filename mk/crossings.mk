@@ -13,5 +13,8 @@ build/crossings/%.txt: build/hackle_ctrl.vvp
 	done > $@.partial 2>&1
 	mv $@.partial $@
 
+# Every case runs, and the target fails at the end when any case failed.
 crossings: $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).txt)
 	cat $^
+	@failed=$$(grep -H '^== failed: ' $^ | sed 's|^build/crossings/\(.*\)\.txt:== failed: |\1 |'); \
+	if [ -n "$$failed" ]; then echo "crossing cases that failed:"; echo "$$failed"; exit 1; fi

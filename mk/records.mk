@@ -16,3 +16,17 @@ build/records/%.txt: build/hackle_ctrl.vvp
 
 records: $(foreach point,$(RECORD_POINTS),build/records/$(point).txt)
 	cat $^
+
+# RIPPLE OF 200 MV
+# The stretch row's record, outside CI: the conversion bench with the quiet and the 200 mV record
+# at the three corners, one corner a job.
+RIPPLE200_CORNERS := tt ss_cold ff_hot
+
+build/ripple200/%.txt: build/hackle_ctrl.vvp
+	mkdir -p build/ripple200
+	$(SIGNOFF) sim -j 1 -D conversion_records="quiet ripple200" --out build/ripple200/$* $(CONFIG) \
+	    conversion --corner $* > $@.partial 2>&1 || { cat $@.partial; exit 1; }
+	mv $@.partial $@
+
+ripple200: $(foreach corner,$(RIPPLE200_CORNERS),build/ripple200/$(corner).txt)
+	cat $^

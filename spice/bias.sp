@@ -46,15 +46,22 @@ XM6 vbpc vbpc VDDA VDDA sg13_hv_pmos w=0.5u l=20u as=2.5e-13 ad=2.5e-13 ps=2e-06
 * follower current is set by vcm/R3 and is mirrored into irf as its VBE/R part.
 * The branch runs at 2 uA so that it charges its 2.5 pF of filter capacitors
 * within about 4 us of vbp settling. At 0.5 uA vcm took over 20 us at ss_cold.
-XM7 follower_cascode vbp VDDA VDDA sg13_hv_pmos w=12.6u l=6.3u as=6.3e-12 ad=6.3e-12 ps=26.2e-06 pd=26.2e-06  ; 2 uA, uncascoded for headroom
-XMx follower_cascode follower_cascode vref VSS sg13_hv_nmos w=12u l=0.5u as=6e-12 ad=6e-12 ps=25e-06 pd=25e-06  ; cascode gate one VGS above vref
+* XM7 feeds vref directly. With a diode above vref it had 0.10 V left at ss_cold
+* and 3.0 V, carried 1.1 uA and moved vcm by 0.4 V/V.
+XM7 vref vbp VDDA VDDA sg13_hv_pmos w=12.6u l=6.3u as=6.3e-12 ad=6.3e-12 ps=26.2e-06 pd=26.2e-06  ; 2 uA, uncascoded for headroom
 XMr1 vref vref ptat_top VSS sg13_hv_nmos w=12u l=0.5u as=6e-12 ad=6e-12 ps=25e-06 pd=25e-06  ; replica of the follower at twice its current
 XR2 ptat_top vbe VSS rppd w=0.5e-6 l=307e-6  ; PTAT drop, 0.32 V at 25 C
 XQ1 vbe vbe VSS VSS npn13G2 Nx=1  ; VBE part
-XCx follower_cascode VSS cap_cmim w=18e-6 l=18e-6  ; holds the cascode gate on supply steps
 XCr vref VSS cap_cmim w=18e-6 l=18e-6  ; ripple filter, first pole
 XRf vref vref_filtered VSS rppd w=0.5e-6 l=590e-6  ; ripple filter, second pole with Cb
 XCb vref_filtered VSS cap_cmim w=31.6e-6 l=31.6e-6  ; also absorbs the follower gate kick
+
+* CASCODE GATE LEG
+* A PMOS follower puts the follower's cascode gate one VSG above vref and returns its
+* current to VSS, so it takes neither headroom nor current from the vref branch.
+XM7c follower_cascode vbp VDDA VDDA sg13_hv_pmos w=1.575u l=6.3u as=7.9e-13 ad=7.9e-13 ps=4.2e-06 pd=4.2e-06  ; 0.25 uA, an eighth of XM7
+XMls VSS vref follower_cascode follower_cascode sg13_hv_pmos w=2u l=1u as=1e-12 ad=1e-12 ps=5e-06 pd=5e-06  ; own well, VSG at 0.25 uA sets XMf's drain about 0.5 V above vref
+XCx follower_cascode VSS cap_cmim w=9e-6 l=9e-6  ; holds the cascode gate on supply steps, small enough for the leg to charge it in about 1.5 us
 XMfc follower_mirror follower_cascode follower_drain VSS sg13_hv_nmos w=6u l=0.5u as=3e-12 ad=3e-12 ps=1.3e-05 pd=1.3e-05  ; keeps VDDA off the follower drain
 XMf follower_drain vref_filtered vcm VSS sg13_hv_nmos w=6u l=0.5u as=3e-12 ad=3e-12 ps=1.3e-05 pd=1.3e-05  ; small gate, weak inversion at 1 uA
 XR3 vcm VSS VSS rppd w=0.5e-6 l=1960e-6  ; follower load, 1 uA

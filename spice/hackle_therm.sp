@@ -39,9 +39,9 @@ Xdown_bs VDDA VDD VSS bs_h bs lshift_down
 
 * ANALOG
 Xbias VDDA VSS pd_h vbp vbpc vcm izcd irc irf bias
-Xfront VDDA VSS vbp vbpc pd_h swap_h na nb frontend
+Xfront VDDA VSS vbp vbpc pd_h swap_r na nb frontend ; swap_r leaves the core once phi2 has ended
 Xphase VDDA VSS clk_h pd_h phi1 phi1e phi2 phiq preset zen phasegen
-Xcore VDDA VSS na nb vcm izcd irc irf phi1 phi1e phi2 phiq preset zen rst_h swap_h bs_h core
+Xcore VDDA VSS na nb vcm izcd irc irf phi1 phi1e phi2 phiq preset zen rst_h swap_h bs_h swap_r core
 
 * WIRE ESTIMATES
 * Control nets run across the macro; 20 fF each is an estimate until layout.

@@ -60,12 +60,96 @@ test dvbe-sign {dVBE is the high node less the low node} -body {
 } -result 1
 
 # RIPPLE SHIFT
-test ripple-shift {one extra one in four cycles is 64/256, one fewer is 64/256 too} -body {
-    set records [conversion::read_samples [case ripple_counts.txt]]
-    set up [lindex [conversion::shift [dict get $records quiet] [dict get $records ripple100]] 0]
-    set down [lindex [conversion::shift [dict get $records quiet] [dict get $records ripple200]] 0]
-    list [near $up 64.0] [near $down 64.0]
+proc records {} {
+    conversion::read_samples [case conversion_records.txt]
+}
+
+test shift-known {one more one in four cycles under 100 mV is 64/256, two fewer under 200 mV is 128/256} -body {
+    set figures [conversion::report [records] {quiet ripple100 ripple200}]
+    list [near [dict get $figures shift_100mv_lsb] 64.0] [near [dict get $figures shift_200mv_lsb] 128.0]
 } -result {1 1}
+
+test shift-sign {a shift down is reported as its size, as a shift up is} -body {
+    set quiet [dict get [records] quiet]
+    set down [lindex [conversion::shift $quiet [dict get [records] ripple200]] 0]
+    set up [lindex [conversion::shift [dict get [records] ripple200] $quiet] 0]
+    list [near $down 128.0] [near $up 128.0]
+} -result {1 1}
+
+test shift-residue {a residue that follows the extra one takes it back out of the corrected shift} -body {
+    set figures [conversion::report [records] {quiet ripple100 ripple200}]
+    list [near [dict get $figures shift_100mv_corr_lsb] 0.0 1e-9] [near [dict get $figures shift_200mv_corr_lsb] 128.0]
+} -result {1 1}
+
+test shift-quiet-figures {the quiet record gives the error and the current} -body {
+    set figures [conversion::report [records] {quiet ripple100}]
+    list [near [dict get $figures error_lsb] 22.23474178] [near [dict get $figures idda_avg_ua] 39.82025747] \
+        [dict exists $figures shift_200mv_lsb]
+} -result {1 1 0}
+
+test printed {the merged command prints error_lsb, idda_avg_ua and the shifts} -body {
+    set output [exec tclsh [file join $here .. benches conversion.tcl] merged [case conversion_records.txt] quiet ripple100 ripple200]
+    lmap name {error_lsb idda_avg_ua shift_100mv_lsb shift_200mv_lsb} {
+        lindex [regexp -line -inline "^$name = \\S+\$" $output] 0
+    }
+} -result {{error_lsb = 22.2347} {idda_avg_ua = 39.8203} {shift_100mv_lsb = 64} {shift_200mv_lsb = 128}}
+
+test missing-ripple {a rippled record that is not in the file fails} -body {
+    conversion::report [conversion::read_samples [case conversion_quiet_only.txt]] {quiet ripple100}
+} -returnCodes error -match glob -result {no record ripple100}
+
+test missing-ripple-exit {the command exits non-zero on a missing rippled record} -body {
+    set status [catch {exec tclsh [file join $here .. benches conversion.tcl] merged [case conversion_quiet_only.txt] quiet ripple100} output]
+    list $status $output
+} -result {1 {conversion.tcl: no record ripple100}}
+
+test wrong-ripple {a record whose VDDA does not swing by its stated ripple fails} -body {
+    set all [records]
+    dict set all ripple100 supply {3.4 3.2}
+    conversion::report $all {quiet ripple100}
+} -returnCodes error -match glob -result {record ripple100: VDDA swings 0.2 V pp, not 0.1 V}
+
+test no-supply {a record without its supply line fails} -body {
+    set all [records]
+    dict unset all ripple100 supply
+    conversion::report $all {quiet ripple100}
+} -returnCodes error -result {record ripple100 has no supply line}
+
+test quiet-first {the first record must be the quiet one} -body {
+    conversion::report [records] {ripple100 quiet}
+} -returnCodes error -match glob -result {the first record must be the quiet one*}
+
+test different-lengths {records of different lengths are not compared} -body {
+    set all [records]
+    dict set all ripple100 count {8 3}
+    conversion::shift [dict get $all quiet] [dict get $all ripple100]
+} -returnCodes error -result {the quiet and the rippled record count different cycles}
+
+test unknown-record {a record with no known ripple fails before any simulation} -body {
+    set status [catch {exec tclsh [file join $here .. benches conversion.tcl] records quiet ripple150} output]
+    list $status $output
+} -result {1 {conversion.tcl: no ripple is known for record ripple150}}
+
+test cpu-seconds {the shell's times line of its children gives user and system seconds} -body {
+    conversion::cpu_seconds [case conversion_times.txt]
+} -result {62.5 0.3}
+
+# DECK OF A RECORD
+test deck-record {each record's deck carries its name, its ripple and the control beside it} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) /nowhere/header.spice
+    set ::env(SIGNOFF_NETLIST) /nowhere/cells.spice
+} -body {
+    set text [conversion::deck [file normalize [file join $here ..]] ripple100]
+    list [lindex [split $text \n] 0] \
+        [regexp -all -line {^set record = ripple100$} $text] \
+        [regexp -all -line {^\.param ripple_pp=0\.1 } $text] \
+        [regexp -all {sim_args=\["\./hackle_ctrl\.vvp"\]} $text] \
+        [regexp -all -line -inline {^\s*\.inc\S*\s+\S+} $text]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {{hackle-therm conversion record ripple100} 1 1 1 {{.include /nowhere/header.spice} {.include /nowhere/cells.spice}}}
 
 # BAD INPUT
 test missing-file {a missing sample file fails} -body {

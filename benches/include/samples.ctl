@@ -59,3 +59,12 @@ meas tran charge_cycles integ i(vvdda) from=$wake_to to=$count_to
 let charge_wake = -charge_wake
 let charge_cycles = -charge_cycles
 echo "charge $record $&charge_wake $&charge_cycles" >> samples.txt
+
+* VDDA RIPPLE
+let supply_from = edge + 10e-6
+let supply_to = edge + 20e-6
+set supply_from = "$&supply_from"
+set supply_to = "$&supply_to"
+meas tran vdda_high max v(vdda) from=$supply_from to=$supply_to
+meas tran vdda_low min v(vdda) from=$supply_from to=$supply_to
+echo "supply $record $&vdda_high $&vdda_low" >> samples.txt

@@ -1,0 +1,1 @@
+frontend dVBE, mean of the two swap states

@@ -1,0 +1,1 @@
+* run at ff, 3.6 V, 125 C

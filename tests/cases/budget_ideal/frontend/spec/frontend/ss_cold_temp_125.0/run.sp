@@ -1,0 +1,1 @@
+* run at ss, 3 V, 125 C

@@ -1,0 +1,4 @@
+.subckt sampler VDDA VSS na nb vcm vx phi1 phi1e phi2 bs_h swap_h
+xcvbe vx bvbe cap_cmim w=5u l=5u
+xmrst vx phi1e vcm VSS sg13_hv_nmos w=0.68u l=0.45u
+.ends sampler

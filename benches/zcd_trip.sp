@@ -1,4 +1,4 @@
-zcd: chopped trip point, its drift after a 25 C trim, and the delays at the coarse and fine slopes
+zcd: chopped trip point at the slow slope, its drift after a 25 C trim, and the delays at the coarse and fine slopes
 .include spice/zcd.sp
 .param kelvin=298.15 swap=0
 .csparam vddc={vdd}
@@ -28,9 +28,10 @@ Cwswap swap_h 0 30f  ; wire estimate and the sampler's bus switches
 
 * INTEGRATOR ISLAND
 * vx carries the seven units of the array and C_I, whose far plate is driven as the ramp drives vo:
-* preset to ground, coarse up to about 100 mV past vcm, then the fine slope of 0.065 mV/ns at vx
-* down to about 100 mV below it and back up again. Both spans cover the trip points of the
-* mismatch samples, and the rise after the fall shows any hysteresis.
+* preset to ground, coarse up past vcm, the fine slope of 0.065 mV/ns at vx down to about 40 mV below
+* it, and back up at a quarter of that, as the slow segment does, to 40 mV above it. vx meets vcm
+* near 1.18 V on vo, since the reset switch's charge shifts the island. Both spans cover the trip
+* points of the mismatch samples (sigma about 8 mV in each swap state).
 XMrst vx phi1e vcm 0 sg13_hv_nmos w=0.68u l=0.45u as=0.231p ad=0.231p ps=2.04u pd=2.04u
 XCs1 vx 0 cap_cmim w=5.11u l=5.11u
 XCs2 vx 0 cap_cmim w=5.11u l=5.11u
@@ -42,7 +43,7 @@ XCs7 vx 0 cap_cmim w=5.11u l=5.11u
 Cwvx vx 0 8f  ; wire estimate
 XCi1 vx vo cap_cmim w=5.11u l=5.11u
 XCi2 vx vo cap_cmim w=5.11u l=5.11u
-Vo vo_src 0 pwl(0 0 0.5u 1.0 525n 1.0 535n 0 635n 1.46 3735n 0.524 6835n 1.46)
+Vo vo_src 0 pwl(0 0 0.5u 1.0 525n 1.0 535n 0 635n 1.46 2195n 0.99 7228n 1.37)
 Rvo vo_src vo 1k
 
 * COMPARATOR
@@ -56,13 +57,15 @@ set num_threads=1
 save v(vx) v(vcm) v(vxhi)
 
 * TRIP POINTS AT EACH TEMPERATURE
-* The fall of vxhi on the way down is the residue that the loop leaves on vx, delay included.
-* The coarse delay is taken from the crossing of vcm, and its mean over both swap states cancels
-* the offset. The window is the rise on the way up less the fall on the way down.
+* The rise of vxhi on the slow way up is where the loop stops, so it is the residue that the loop
+* leaves on vx, delay included. The fall on the fine way down gives the fine delay. The coarse delay
+* is taken from the crossing of vcm, and its mean over both swap states cancels the offset. The
+* window is the rise on the way up less the fall on the way down.
 foreach celsius -40 25 125
   let kelvin_now = $celsius + 273.15
   set kelvin_now = "$&kelvin_now"
   let down_sum = 0
+  let up_sum = 0
   let window_sum = 0
   let coarse_sum = 0
   foreach state 0 1
@@ -70,23 +73,25 @@ foreach celsius -40 25 125
     alterparam swap=$state
     reset
     option temp=$celsius
-    tran 0.2n 6835n 0 0.5n
+    tran 0.2n 7228n 0 0.5n
     let half = vddc / 2
     let offset = v(vx) - v(vcm)
     meas tran coarse_cross when offset=0 rise=1 from=540n
     meas tran coarse_out when v(vxhi)=half rise=1 from=540n
-    meas tran down_out when v(vxhi)=half fall=1 from=640n to=3735n
-    meas tran up_out when v(vxhi)=half rise=1 from=3735n
+    meas tran down_out when v(vxhi)=half fall=1 from=640n to=2195n
+    meas tran up_out when v(vxhi)=half rise=1 from=2195n
     meas tran down_trip find offset at=down_out
     meas tran up_trip find offset at=up_out
-    meas tran slope_from find offset at=1500n
-    meas tran slope_to find offset at=2500n
+    meas tran slope_from find offset at=1000n
+    meas tran slope_to find offset at=2000n
     let slope = (slope_from - slope_to) / 1e-6
-    let trip = 1e3 * down_trip
+    let trip = 1e3 * up_trip
+    let fine_trip = 1e3 * down_trip
     let window = 1e3 * (up_trip - down_trip)
     let coarse = 1e9 * (coarse_out - coarse_cross)
     echo "at $celsius C, swap $state: trip $&trip mV, window $&window mV, coarse delay $&coarse ns"
-    let down_sum = down_sum + trip
+    let down_sum = down_sum + fine_trip
+    let up_sum = up_sum + trip
     let window_sum = window_sum + window
     let coarse_sum = coarse_sum + coarse
     if $state = 0
@@ -95,10 +100,11 @@ foreach celsius -40 25 125
       set trip_high = "$&trip"
     end
   end
-  let mean = down_sum / 2
+  let mean = up_sum / 2
+  let fine_mean = down_sum / 2
   let window_mean = window_sum / 2
   let coarse_mean = coarse_sum / 2
-  let fine_delay = -1e-3 * mean / slope * 1e9
+  let fine_delay = -1e-3 * fine_mean / slope * 1e9
   if $celsius = -40
     set low_cold = "$trip_low"
     set high_cold = "$trip_high"

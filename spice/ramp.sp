@@ -4,7 +4,7 @@
 xmrc irc irc VDDA VDDA sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 uA coarse reference diode, narrow as xmc
 xmrf irf irf VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 nA fine reference diode, narrow for a narrow xmf
 xmsr sbias irf VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 nA into the slow reference
-xmsrd sbias sbias VDDA VDDA sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ slow reference diode, 20 times xms
+xmsrd sbias sbias VDDA VDDA sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ slow reference diode, 13 times xms
 
 * COARSE SOURCE, ON IN PHI2 UNTIL THE CROSSING
 * As the slow source, the gate stays on irc and the source is switched, to irc when off. With a
@@ -30,13 +30,13 @@ xmfob gf up_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u p
 xmfoc gf slow VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum switch
 
 * SLOW SOURCE, FROM THE FIRST FALL OF VX UNTIL THE NEXT TRIP
-* It brings vx back up to the trip point at a sixth of the fine slope, so the overshoot
+* It brings vx back up to the trip point at a quarter of the fine slope, so the overshoot
 * that phi2 leaves on vx is a fraction of the fine one, and the fine sink's turn-off kick is taken
 * back with it.
 * The gate stays on sbias and the source is switched: a switched gate of this size took 150 ns to
 * reach sbias and left the segment unfinished, and the source, tied to sbias when off, stops the
 * current within a nanosecond without moving any charge of the gate into vo.
-xms vo sbias hs VDDA sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 5 nA into vo, a sixth of xmf, minimum width as xmc
+xms vo sbias hs VDDA sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 7.5 nA into vo, a quarter of xmf, minimum width as xmc
 xmspa hs vxhi hsp VDDA sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum switch
 xmspb hsp slow_b VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum switch
 xmsoa hs vxhi_b sbias VDDA sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum switch
@@ -79,5 +79,9 @@ xmxp vxhi_b vxhi VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.8
 xmxn vxhi_b vxhi VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
 xmip phi2_b phi2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
 xmin phi2_b phi2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+
+* WIRE ESTIMATES
+cwhc hc VSS 3f $ wire estimate, switched source of xmc
+cwhs hs VSS 3f $ wire estimate, switched source of xms
 
 .ends ramp

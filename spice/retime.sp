@@ -40,4 +40,6 @@ xmrop2 rst_r rst_y VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1
 * WIRE ESTIMATES
 cw_swap_r swap_r VSS 20f $ wire estimate, across the core and out to the front end
 cw_rst_r rst_r VSS 10f $ wire estimate, to the ramp and quantizer
+cw_rst_open rst_open VSS 3f $ wire estimate, latch enable
+cw_phi1_b phi1_b VSS 3f $ wire estimate, latch enable
 .ends retime

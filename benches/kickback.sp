@@ -46,8 +46,10 @@ Xr vdda 0 vo vcm phi1e phi2 preset rst_h vxhi irc irf ramp
 Xq vdda 0 vo vcm phiq rst_h bs_h quantizer
 Cwbs bs_h 0 20f  ; wire estimate to the down-shifter
 * The quantizer's SR latch holds with rst_h low, so the operating point is told its state
-* (ss, bcs, -40 C: the balanced latch stopped the operating point on bs_h).
-.nodeset v(bs_h)=0 v(xq.bs_hold)={vdd}
+* (ss, bcs, -40 C: the balanced latch stopped the operating point on bs_h), and so are the ramp's
+* precharged latches and the off sources' switched nodes (ff_hot, -40 C: the operating point
+* failed at vo 1.15 V on a singular matrix at xr.hs).
+.nodeset v(bs_h)=0 v(xq.bs_hold)={vdd} v(xr.up_b)={vdd} v(xr.slow_b)={vdd} v(xr.hs)={vdd - 0.8} v(xr.hc)={vdd - 1.4}
 
 * INITIAL VO
 * A bench switch sets vo and opens 30 ns before the window, since an operating point with vo

@@ -221,3 +221,91 @@ whole-macro runs. Each run named below is a bench of the project.
      - Open. The fine-ramp margin in phi2 is still 114 ns at 125 C on the core alone, and the
        delay's drift is what the trim leaves (V4).
      - zcd_trip and core_alone benches (fine_ramp_finishes)
+
+Review of the core before layout
+--------------------------------
+
+These findings came from a reading of the netlists and benches before the core is drawn, with block
+decks and whole-macro runs at the three corners. Every figure after the fix is from the schematic,
+and the run that made it is named in the record of runs (doc/runs.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - core_alone, tt, chopped: vx ends phi2 at -1.26, -1.09 and -0.98 mV from vcm at -40, 25 and
+       125 C. The fine crossing's overshoot (the zcd's delay times the fine slope) and the fine
+       sink's turn-off kick have one sign in both swap states, so chopping keeps them.
+     - serious
+     - A third, slow segment after the fine crossing brings vx back up to the trip point at a
+       quarter of the fine current (7.5 nA). Its gate stays on a reference and its source is
+       switched, to the reference when off, and the coarse source is switched the same way. The
+       residue is now +0.63 to +0.70 mV at the nine corner and supply points, so the 0.5 mV target
+       is missed after the recorded attempts (Design failures, "Residue after the slow segment").
+       What is left is the zcd's own kick into vx as it trips. The chopped charge error drifts
+       from 25 C by at most 0.018 fC a cycle, within 0.032 fC. The zcd's drift at the slow
+       segment's crossing is 0.001 to 0.009 fC in the first six mismatch samples.
+     - core_alone bench at tt, ss_cold and ff_hot at 3.0, 3.3 and 3.6 V (runs core-alone and
+       core-alone-supply); zcd_trip, 30 samples, in CI (rows zcd_drift_cold and zcd_drift_hot)
+   * - W2
+     - bias bench, ss, -40 C, VDDA 3.0 V: the vref branch carries 1.22 of its 2 uA, vcm moves
+       0.15 to 0.3 V/V with VDDA, and vref carries 10 mV pp under 100 mV of ripple.
+     - serious
+     - XM7 feeds vref directly, and the follower's cascode gate gets a leg of its own (0.25 uA and
+       a PMOS follower). At 2.95 and 3.6 V the branch is 2.03 to 2.08 times izcd at every corner
+       (2.05 at tt and 3.3 V), and vcm moves 33 to 49 mV/V (36.5 at tt). The branch itself is
+       1.38 uA at ss_cold and 2.95 V, 68% of its 2.04 uA at tt and 3.3 V, because izcd, which it
+       mirrors, is PTAT from the beta multiplier; that is not a loss of headroom.
+     - bias bench, rows vcm_branch and vcm_supply at 2.95 and 3.6 V, three corners (run blocks)
+   * - W3
+     - swap_h and rst_h change 1.4 to 2.6 ns after clk_h, inside the last 17 to 19 ns of phi2.
+     - serious
+     - The core retimes both: swap_r follows swap_h only in phi1, and rst_r follows rst_h once phi2
+       is low and before phi1e rises. core_alone now takes its phases from phasegen through an
+       up-shifter. Margins at the three corners: swap 9.8 ns, reset 5.7 ns, reset before the
+       clamp 2.8 ns.
+     - retime bench, rows swap_retimed, rst_retimed and rst_before_clamp (run blocks)
+   * - W4
+     - kickback bench, ff, 3.6 V, 125 C: xmpre and xmc leave -18 to -54 pA on vo while it floats.
+     - serious
+     - The preset's stack holds its middle node at VDDA when off, the coarse and slow sources are
+       switched at the source, and the devices on vo are of minimum width. The kickback bench
+       sweeps vo from 0.65 V and no longer subtracts leakage: 2.2 pA worst at ff_hot, 3.6 V,
+       125 C.
+     - kickback bench, rows vo_kickback and vo_leakage (run blocks)
+   * - W5
+     - The core bench counts swap-low cycles only.
+     - minor
+     - Sixteen transfers, eight in each swap state, and the chopped charge error printed.
+     - core bench; tests/core.test (a record in one swap state fails)
+   * - W6
+     - A linear count-to-temperature mapping fitted at tt leaves -2.3 C at both ends after the
+       25 C trim, and -3.2 C at ss.
+     - serious
+     - doc/temperature_budget.rst, written by benches/budget.tcl from the frontend and core_alone
+       benches at three corners and temperatures, compares a linear with a quadratic mapping.
+     - ``make budget``; tests/budget.test
+   * - W7
+     - ``make logic`` exits 0 with four sequence failures, and several tests pass a crash or a
+       factor of 2; the README's figures name no run.
+     - serious
+     - ``make logic`` fails on any sequence failure, the row logic_sequence reads the count, and a
+       swap one cycle late (tests/faults/swap_late.patch) must fail it. tests/all.tcl fails on a
+       skipped test, the missing-input tests check the message, settle_us is pinned, every script
+       reads samples through benches/samples.tcl, ``make crossings`` exits non-zero on a failed
+       case, and every figure cites doc/runs.csv, written by benches/runs.tcl.
+     - unit tests in CI; fault swap_late in CI
+   * - W8
+     - A record at ss_cold and 3.6 V stops at 260 of its 280 us with a 1.25e-20 s step.
+     - serious
+     - Every record runs once more at the other supply end of its corner (``make records``), and
+       the records' CPU is kept in the record of runs. See the pending list for what is open.
+     - ``make records`` (runs records-tt_3v0, records-tt_3v6, records-ss_cold_3v6 and
+       records-ff_hot_3v0)
+

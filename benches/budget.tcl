@@ -497,12 +497,14 @@ proc budget::main {arguments} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set output [file join $root doc temperature_budget.rst]
     set sampler_path [file join $root spice sampler.sp]
-    set usage "usage: budget.tcl ?-out FILE? ?-sampler FILE? FRONTEND_FOLDER CORE_ALONE_FOLDER ...,\
+    set usage "usage: budget.tcl ?-out FILE? ?-sampler FILE? ?-commit HASH? FRONTEND_FOLDER CORE_ALONE_FOLDER ...,\
         or budget.tcl ?-out FILE? ?-sampler FILE? -frontend-only FRONTEND_FOLDER"
     set frontend_only 0
+    set given_commit ""
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option]
         switch -- $option {
+            -commit { set arguments [lassign $arguments given_commit] }
             -out { set arguments [lassign $arguments output] }
             -sampler { set arguments [lassign $arguments sampler_path] }
             -frontend-only { set frontend_only 1 }
@@ -532,8 +534,17 @@ proc budget::main {arguments} {
     foreach folder $arguments {
         lappend runs [run_name $root $folder] $folder
     }
+    # -commit names the commit that the runs were made at, when the tree has moved on since.
+    set state [commit_state $root]
+    if {$given_commit ne ""} {
+        if {![regexp {^[0-9a-f]{7,40}$} $given_commit]
+                || [catch {exec git -C $root rev-parse --short=12 --verify --end-of-options $given_commit^{commit}} short]} {
+            fail "no commit '$given_commit' in the history"
+        }
+        set state [list $short ""]
+    }
     set text [document [gather $frontend_points $core_points] [read_sampler $sampler_path] $runs \
-        [list {*}[commit_state $root] $source]]
+        [list {*}$state $source]]
     set stream [open $output w]
     puts -nonewline $stream $text
     close $stream

@@ -99,13 +99,35 @@ proc runs::figures {point} {
         }
     }
     if {[dict size $figures] == 0} {
-        fail "$point printed no figure"
+        set stops [stops $point]
+        if {[llength $stops] == 0} {
+            fail "$point printed no figure"
+        }
+        return [join $stops " "]
     }
     set pairs {}
     dict for {name value} $figures {
         lappend pairs $name=$value
     }
     return [join $pairs " "]
+}
+
+# STOPS
+# A run that stopped prints no figure. Its row keeps where each ngspice process of the point
+# stopped, as stopped_RECORD_us=TIME from ngspice's "Timestep too small; time = T" line.
+proc runs::stops {point} {
+    set stops {}
+    foreach log [lsort [concat [glob -nocomplain -directory $point run.log] \
+            [glob -nocomplain -directory $point */run.log]]] {
+        set text [slurp $log]
+        if {[regexp {Timestep too small; time = ([0-9.eE+-]+)} $text -> time]
+                && [string is double -strict $time]} {
+            set record [file tail [file dirname $log]]
+            if {[file dirname $log] eq $point} { set record run }
+            lappend stops [format "stopped_%s_us=%.4g" $record [expr {$time * 1e6}]]
+        }
+    }
+    return $stops
 }
 
 # CPU TIME
@@ -118,7 +140,11 @@ proc runs::cpu_minutes {point} {
         if {![file exists [file join $point command.log]]} {
             return -
         }
-        fail "$point holds no CPU time (no cpu.txt)"
+        set records [lsort [glob -nocomplain -directory $point */cpu.txt]]
+        if {[llength $records] == 0} {
+            fail "$point holds no CPU time (no cpu.txt)"
+        }
+        return [format %.1f [expr {[records_seconds $records] / 60.0}]]
     }
     set seconds 0.0
     set count 0
@@ -138,6 +164,21 @@ proc runs::cpu_minutes {point} {
         fail "$path holds no CPU time"
     }
     return [format %.1f [expr {$seconds / 60.0}]]
+}
+
+# A bench script that stopped before it summed its processes leaves the shell's times output of
+# each: its own line, then its children's (1m2.50s 0m0.30s). The children's user and system count.
+proc runs::records_seconds {paths} {
+    set seconds 0.0
+    foreach path $paths {
+        set lines [lsearch -all -inline -not -exact [split [slurp $path] \n] ""]
+        if {[llength $lines] != 2 || ![regexp {^\s*(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s\s*$} [lindex $lines 1] \
+                -> user_minutes user system_minutes system]} {
+            fail "$path is not the shell's times output"
+        }
+        set seconds [expr {$seconds + 60 * $user_minutes + $user + 60 * $system_minutes + $system}]
+    }
+    return $seconds
 }
 
 # ROWS

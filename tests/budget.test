@@ -146,6 +146,22 @@ test document {the command writes the note, naming the runs and the worst totals
         [string match "*1 C of reading is 0.069 fC a cycle*" $words]
 } -result {1 1 1 1}
 
+test commit-given {a commit given with -commit is named in the note, and one not in the history fails} -body {
+    set output [file tempfile path budget.rst]
+    close $output
+    set head [exec git -C [file dirname $script] rev-parse --short=12 HEAD]
+    exec tclsh $script -out $path -sampler [case budget_sampler.sp] -commit $head \
+        -frontend-only [case budget_ideal frontend]
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set status [catch {exec tclsh $script -out $path -sampler [case budget_sampler.sp] \
+        -commit 0123456789abcdef -frontend-only [case budget_ideal frontend]} message]
+    file delete $path
+    list [string match "*at commit $head.*" [regsub -all {\s+} $text " "]] $status \
+        [string match "*no commit '0123456789abcdef' in the history*" $message]
+} -result {1 1 1}
+
 test frontend-only {without core_alone runs the mapping and totals are the front end's} -body {
     set sampler [budget::read_sampler [case budget_sampler.sp]]
     set table [budget::means [budget::gather [budget::read_runs [case budget_ideal frontend] frontend] {}] $sampler]

@@ -42,12 +42,13 @@ test replace-other {the same in the other order keeps the ci row} -body {
     runs::replace $text records-tt_3v0 [list {records-tt_3v0 new hackle_therm conversion tt_vdd_3.0 schematic 41.0 a=4}]
 } -result "${table}ci,old,hackle_therm,conversion,tt,schematic,1.0,\"a=1\"\nrecords-tt_3v0,new,hackle_therm,conversion,tt_vdd_3.0,schematic,41.0,\"a=4\"\n"
 
-test command-prints {the command with -file - prints the table with the new rows and the commit} -body {
+test command-prints {the command with -file - prints the table with the new run's rows and the commit} -body {
     set output [exec tclsh [file join $here .. benches runs.tcl] -file - check [case runs_layout]]
     set lines [split [string trimright $output \n] \n]
-    list [llength $lines] [lrange $lines 0 1] \
-        [regexp {^check,[0-9a-f]{4,}(-dirty)?,hackle_therm,conversion,ff_hot,layout,10\.0,"error_lsb=0\.5"$} [lindex $lines 2]]
-} -result [list 3 [list $runs::comment [join $runs::columns ,]] 1]
+    set added [lsearch -all -inline -glob $lines check,*]
+    list [llength $added] [lrange $lines 0 1] \
+        [regexp {^check,[0-9a-f]{4,}(-dirty)?,hackle_therm,conversion,ff_hot,layout,10\.0,"error_lsb=0\.5"$} [lindex $added 0]]
+} -result [list 1 [list $runs::comment [join $runs::columns ,]] 1]
 
 test commit-form {the commit is a short hash, marked when the tree has changes} -body {
     regexp {^[0-9a-f]{4,}(-dirty)?$} [runs::commit]
@@ -66,6 +67,19 @@ test no-cpu {a command bench with no CPU time fails its row, and no row is retur
     runs::rows ci abc1234 [list [case runs_macro] [case runs_no_cpu]]
 } -returnCodes error -match glob -result {no row was written, since 1 could not be made:
 conversion tt: *runs_no_cpu/spec/conversion/tt holds no CPU time (no cpu.txt)}
+
+test stopped-record {a record that stopped keeps where it stopped, with its CPU} -body {
+    lrange [lindex [runs::rows ci abc1234 [list [case runs_stopped]]] 0] 6 7
+} -result {3.8 stopped_ripple100_us=25.2}
+
+test stopped-garbled-times {a record's CPU file that is not the shell's times output fails} -body {
+    set stream [file tempfile path cpu.txt]
+    puts $stream "3m47.86s"
+    close $stream
+    set status [catch {runs::records_seconds [list $path]} message]
+    file delete $path
+    list $status [string match {*cpu*.txt is not the shell's times output} $message]
+} -result {1 1}
 
 test deck-no-cpu {a deck bench, which measures no CPU time, gets '-'} -body {
     lindex [runs::rows ci abc1234 [list [case runs_deck_only]]] 0 6

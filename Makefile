@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hackle_therm.toml
 CORNER ?= tt
 
-.PHONY: all convert test unit signoff clean logic crossings records ripple200
+.PHONY: all convert test unit signoff clean logic logic-figures crossings records ripple200
 
 all: convert
 

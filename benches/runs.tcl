@@ -47,6 +47,10 @@ proc runs::report {folder {configuration ""}} {
             set view layout
         }
     }
+    # A configuration of kind models names no figure .schematic, but its notes say so.
+    if {[string first "simulated from the SPICE netlist, with no layout extracted" [slurp $path]] >= 0} {
+        set view schematic
+    }
     return [dict create configuration $configuration view $view]
 }
 
@@ -133,11 +137,11 @@ proc runs::stops {point} {
 # CPU TIME
 # signoff keeps no CPU time of a bench. A bench script that runs its own ngspice processes writes
 # cpu.txt in its folder, a line for each process: name, user and system seconds. A command bench
-# must have one. A deck bench has none, and its row says '-'.
+# must have one if it is the conversion bench. Any other bench has none, and its row says '-'.
 proc runs::cpu_minutes {point} {
     set path [file join $point cpu.txt]
     if {![file exists $path]} {
-        if {![file exists [file join $point command.log]]} {
+        if {![file exists [file join $point command.log]] || [file tail [file dirname $point]] ne "conversion"} {
             return -
         }
         set records [lsort [glob -nocomplain -directory $point */cpu.txt]]

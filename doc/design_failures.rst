@@ -454,7 +454,8 @@ of one core and a rippled one 45 to 52, with six runs on the 8 cores.
 
 Slow segment with a switched gate
 ---------------------------------
-core_alone, tt, 25 C (signoff sim, schematic): the first slow segment switched the gate of its
+core_alone, tt, 25 C (signoff sim on the working tree, schematic, not in the record of runs): the
+first slow segment switched the gate of its
 0.6/8 um source between VDDA and its reference. The gate took 150 ns to fall from 3.30 to 2.66 V,
 since the reference diode carries only 100 nA, so the source never brought vx back up before phi2
 ended, and vx ended phi2 about 1.1 mV below vcm as it had without the segment. The gate of each
@@ -464,7 +465,8 @@ to the reference when off, which stops the current within a nanosecond and moves
 
 Residue read on the phi2 edge
 -----------------------------
-core_alone at the three corners: the bench read vx where phi2 had fallen to 90%, and by then the
+core_alone at the three corners (working tree, not in the record of runs): the bench read vx where
+phi2 had fallen to 90%, and by then the
 edge had pulled vx down by 14 to 19 mV through the switches' gates. vx is now read 1 ns before
 phi2 starts to fall.
 
@@ -472,7 +474,8 @@ phi2 starts to fall.
 Residue after the slow segment
 ------------------------------
 core_alone at tt, ss_cold and ff_hot (signoff sim, schematic). The target is a chopped vx residue
-within 0.5 mV at the end of phi2. Four settings were run:
+within 0.5 mV at the end of phi2. Four settings were run. The first three ran on the working tree
+during the repair and are not in the record of runs; the kept one is.
 
 - Slow source 5 nA, coarse source gate-switched (0.3/8 um): 0.51 to 0.59 mV, but at 125 C one
   cycle at tt and one at ss_cold did not finish in phi2. The coarse source's channel charge went
@@ -481,9 +484,9 @@ within 0.5 mV at the end of phi2. Four settings were run:
   ss_cold and 125 C, and vo leaked 6.0 pA at ff_hot, 3.6 V and 125 C.
 - Slow 4 nA, coarse source switched at its source: 0.55 to 0.58 mV, a coarse overshoot of 14 to
   20 mV and 2.2 pA of leakage. With 5 nA a cycle at ss_cold and 3.6 V did not finish (its slow
-  segment took 291 ns, run core-alone-supply).
+  segment took 291 ns).
 - Slow 7.5 nA, kept: 0.63 to 0.70 mV at all nine points of three corners and 3.0, 3.3 and
-  3.6 V, with at least 56 ns to spare (runs core-alone and core-alone-supply).
+  3.6 V, with at least 56 ns to spare (runs runs-core_alone and runs-core_alone_supply).
 
 The residue hardly follows the slow current because most of it is the zcd's own kick as it trips:
 at tt and 25 C vx rose 0.55 mV in the 9 ns in which vxhi rose, where the slope alone gives about
@@ -494,18 +497,20 @@ and that is within 0.018 fC a cycle from 25 C at every point.
 
 Leakage of the floating vo at 125 C
 -----------------------------------
-kickback bench at ff_hot, 3.6 V and 125 C: with the preset's stack and the gate-switched coarse
-source, vo gained 20.6 pA. An operating point with vo held at 1.0 V gave the parts: 31.8 pA out
+kickback bench at ff_hot, 3.6 V and 125 C (signoff sim on the working tree during the repair, not
+in the record of runs): with the preset's stack and the gate-switched coarse source, vo gained
+20.6 pA. An operating point with vo held at 1.0 V gave the parts: 31.8 pA out
 through the preset's stack, whose middle node sat at 31 mV, and 8.9 pA into vo from the coarse
 source (2.85 pA of channel, 2.4 pA of GIDL and 3.7 pA from the drain's gate-edge junction, all in
 proportion to its width). The stack's middle node is now held at VDDA when off, the coarse and
 slow sources are switched at their sources (so their gates stay near their drains and draw no
-GIDL), and the devices on vo are of minimum width: 2.2 pA worst.
+GIDL), and the devices on vo are of minimum width: 2.2 pA worst (run runs-blocks).
 
 
 Core bench on bench sources
 ---------------------------
-core bench, tt (signoff sim, schematic): to see eight transfers in each swap state within 17
+core bench, tt (signoff sim on the working tree and on copies of it, schematic, not in the record
+of runs): to see eight transfers in each swap state within 17
 cycles, a version of the bench drove the level shifters, phasegen, the bias, the front end and
 the core from bench sources with the control's edges, in place of the control. It stopped with a
 1.25e-20 s step in a front-end or bias npn13G2 between 15.4 and 18.0 us, within three cycles of

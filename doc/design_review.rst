@@ -251,18 +251,20 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        What is left is the zcd's own kick into vx as it trips. The chopped charge error drifts
        from 25 C by at most 0.018 fC a cycle, within 0.032 fC. The zcd's drift at the slow
        segment's crossing is 0.001 to 0.009 fC in the first six mismatch samples.
-     - core_alone bench at tt, ss_cold and ff_hot at 3.0, 3.3 and 3.6 V (runs core-alone and
-       core-alone-supply); zcd_trip, 30 samples, in CI (rows zcd_drift_cold and zcd_drift_hot)
+     - core_alone bench at tt, ss_cold and ff_hot at 3.0, 3.3 and 3.6 V (runs runs-core_alone and
+       runs-core_alone_supply); zcd_trip, 30 samples, in CI (rows zcd_drift_cold and
+       zcd_drift_hot), and 6 samples in run runs-zcd_trip_six
    * - W2
      - bias bench, ss, -40 C, VDDA 3.0 V: the vref branch carries 1.22 of its 2 uA, vcm moves
        0.15 to 0.3 V/V with VDDA, and vref carries 10 mV pp under 100 mV of ripple.
      - serious
      - XM7 feeds vref directly, and the follower's cascode gate gets a leg of its own (0.25 uA and
        a PMOS follower). At 2.95 and 3.6 V the branch is 2.03 to 2.08 times izcd at every corner
-       (2.05 at tt and 3.3 V), and vcm moves 33 to 49 mV/V (36.5 at tt). The branch itself is
-       1.38 uA at ss_cold and 2.95 V, 68% of its 2.04 uA at tt and 3.3 V, because izcd, which it
-       mirrors, is PTAT from the beta multiplier; that is not a loss of headroom.
-     - bias bench, rows vcm_branch and vcm_supply at 2.95 and 3.6 V, three corners (run blocks)
+       (2.05 at tt and 3.3 V, run runs-bias_tt), and vcm moves 33 to 49 mV/V (36.5 at tt). The
+       branch itself is 1.38 uA at ss_cold and 2.95 V, 68% of its 2.04 uA at tt and 3.3 V,
+       because izcd, which it mirrors, is PTAT from the beta multiplier. This is not a loss of
+       headroom, but the 10% target holds only as a ratio, so it is listed (bias_branch).
+     - bias bench, rows vcm_branch and vcm_supply at 2.95 and 3.6 V, three corners (run runs-blocks)
    * - W3
      - swap_h and rst_h change 1.4 to 2.6 ns after clk_h, inside the last 17 to 19 ns of phi2.
      - serious
@@ -270,7 +272,7 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        is low and before phi1e rises. core_alone now takes its phases from phasegen through an
        up-shifter. Margins at the three corners: swap 9.8 ns, reset 5.7 ns, reset before the
        clamp 2.8 ns.
-     - retime bench, rows swap_retimed, rst_retimed and rst_before_clamp (run blocks)
+     - retime bench, rows swap_retimed, rst_retimed and rst_before_clamp (run runs-blocks)
    * - W4
      - kickback bench, ff, 3.6 V, 125 C: xmpre and xmc leave -18 to -54 pA on vo while it floats.
      - serious
@@ -278,7 +280,7 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        switched at the source, and the devices on vo are of minimum width. The kickback bench
        sweeps vo from 0.65 V and no longer subtracts leakage: 2.2 pA worst at ff_hot, 3.6 V,
        125 C.
-     - kickback bench, rows vo_kickback and vo_leakage (run blocks)
+     - kickback bench, rows vo_kickback and vo_leakage (run runs-blocks)
    * - W5
      - The core bench counts swap-low cycles only.
      - minor

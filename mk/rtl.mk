@@ -14,3 +14,11 @@ logic: build/hackle_ctrl_tb.vvp
 	vvp -n build/hackle_ctrl_tb.vvp > build/logic.log; status=$$?; cat build/logic.log; \
 	test $$status -eq 0 && grep -qx 'sequence_failures = 0' build/logic.log && \
 	    grep -qx 'unknown_outputs = 0' build/logic.log
+
+# The same bench for signoff's logic row: it prints the counts and exits 0 whenever both were
+# printed, so that the row, not the command, judges a failure (a planted fault must turn the row
+# from pass to fail). A bench that stops before printing both counts still fails.
+logic-figures: build/hackle_ctrl_tb.vvp
+	vvp -n build/hackle_ctrl_tb.vvp > build/logic.log; cat build/logic.log; \
+	grep -qx 'sequence_failures = [0-9][0-9]*' build/logic.log && \
+	    grep -qx 'unknown_outputs = [0-9][0-9]*' build/logic.log

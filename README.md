@@ -27,40 +27,24 @@ powers down to leakage between conversions.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice at the
-corner named: "CI" marks a figure of the last `.ci/run` (`signoff run`), and a bench name alone one
-of `signoff sim` or `make crossings` ("Crossings of the ranges" in doc/). The last column gives the limit.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice, and
+names its run in the record of runs, doc/runs.csv, which holds each run's commit, corners and CPU.
 
-| Figure | Bench | Corner | Value | Limit |
-|---|---|---|---|---|
-| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.67, 1.73, 1.59 (CI) | 3/256 |
-| The same, core configuration at 25 C | conversion | tt, ss_cold, ff_hot | 1.67, 1.03, 1.50 (CI) | 3/256 |
-| VDDA current averaged over a conversion, composed | conversion | tt | 59.7 uA (CI) | 80 uA |
-| Shift of the 256-cycle count under 100 mV pp of VDDA ripple | ripple, outside CI | tt, ss_cold, ff_hot | 0, 1, 0 (signoff sim; ss_cold with the earlier ripple source) | 2/256 |
-| The same under 200 mV pp (stretch row) | ripple, outside CI | tt, ss_cold, ff_hot | 0, 2, 0 (same runs) | 2/256 |
-| dVBE mismatch sigma, 30 samples | frontend | tt, 25 C | 0.141 mV (CI) | 0.4 mV |
-| Wake-up, dVBE within 0.5 mV, worst corner | wakeup | ss_cold | 7.49 us (CI) | 20 us |
-| Power-down VDDA current, clock running | powerdown | ff_hot | 14.0 nA (CI) | 100 nA |
-| Bias start-up, worst of fast and slow ramp | startup | ss_cold | 12.3 us (CI) | 20 us |
-| Charge into vx from its reset switch, worst of 3.0, 3.3 and 3.6 V | injection | three corners | -0.100 fC (CI) | +/-0.13 fC |
-| Supply coefficient of that charge, worst | injection | three corners | 0.045 fC/V (CI) | +/-0.053 fC/V |
-| Kickback into vo over a quantizer pulse, worst | kickback | three corners, three temperatures | -0.0061 fC (CI) | +/-0.025 fC |
-| zcd drift 25 C to -40 C after trim, worst of 30 samples | zcd_trip | tt | -0.025 fC a cycle (CI) | +/-0.032 fC |
-| zcd drift 25 C to 125 C after trim, worst of 30 samples | zcd_trip | tt | 0.069 fC a cycle (CI), not met | +/-0.032 fC |
-| Cycles whose fine ramp is still running when phi2 ends | core_alone | three corners | 0 (CI) | 0 |
-| Core charge error, mean over 16 cycles | core | tt, ff_hot | -0.249, -0.505 fC a cycle (signoff sim) | (0.2 fC is 1/256) |
-| vx residue at the end of phi2 | core | tt, ff_hot | -1.39, -2.36 mV (signoff sim) | (plan: 0.5 mV) |
-| vcm | core | tt | 1.008 V (signoff sim) | (plan: 0.85 to 1.15 V) |
-| Control outputs unknown after reset | logic | none | 0 (CI) | 0 |
+| Figure | Bench | Corner | Value | Run | Limit |
+|---|---|---|---|---|---|
+| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.33, 1.27, 1.41 | ci | 3/256 |
+| Shift of the count under 100 mV pp of VDDA ripple | conversion | tt, ss_cold, ff_hot | 0, 0, 1 | ci | 2/256 |
+| VDDA current averaged over a conversion | conversion | tt | 63.4 uA | ci | 80 uA |
+| Chopped vx residue at the end of phi2 | core_alone | three corners, 3.0 to 3.6 V | +0.63 to +0.70 mV, not met | runs-core_alone, runs-core_alone_supply | (plan: 0.5 mV) |
+| Drift of the chopped charge error from 25 C | core_alone | three corners, 3.0 to 3.6 V | within 0.018 fC a cycle | runs-core_alone, runs-core_alone_supply | 0.032 fC |
+| vo leakage at 125 C and 3.6 V | kickback | three corners | 2.24 pA | runs-blocks | 5.4 pA |
+| vcm branch over izcd, 2.95 and 3.6 V | bias | three corners | 2.03 to 2.08 | runs-blocks | 1.85 to 2.26 |
+| Swap and reset retimed clear of phi2 | retime | three corners | 9.8, 5.7 and 2.8 ns of margin | runs-blocks | 0 |
 
-Not met or not measured yet, each with its reason in `signoff/pending`:
-- A record costs 31 to 36 minutes of one core at every corner in CI, far over the plan's budget of 15;
-  the ripple rows are not measured in CI, because nine records do not fit its time; outside CI
-  they are met at the three corners.
-- The zcd's drift to 125 C after the trim is over its line in 9 of 30 samples.
-- The vx residue at the end of phi2 is over the plan's 0.5 mV.
-- The model, the control's flow, the core layout, the planted faults and the datasheet are not built.
-- The resolution is about 0.19 C per count, not the specification's 0.1 C (see the design review).
+Not met or not measured yet, each with its reason in `signoff/pending`: the vx residue, whole-macro
+records that stop (the core configuration's record at tt in CI, and ss_cold at 3.6 V outside
+it), the record's CPU, the model, the control's flow, the core layout, most planted faults, the
+datasheet and the resolution of 0.1 C per count.
 
 ## Ports
 
@@ -90,18 +74,28 @@ minutes of one core at tt. It prints the count of ones, the predicted mean `mu_p
 `error_lsb`, the difference in 1/256 between the count and the mean predicted from the VBE and dVBE
 simulated in the same run. `make convert CORNER=ss_cold` runs another corner. `make crossings` runs the shortest
 bench of each block at four crossings of the ranges, outside CI ("Crossings of the ranges" in doc/), and
-`make logic` runs the control's Icarus bench alone.
+`make logic` runs the control's Icarus bench alone and fails on any sequence failure.
+
+Outside CI, `make records` runs the conversion bench at the other supply end of each corner (tt
+at 3.0 and 3.6 V, ss_cold at 3.6 V, ff_hot at 3.0 V), `make ripple200` runs the quiet and the
+200 mV record at the three corners, and `make budget` runs the frontend and core_alone benches at
+three temperatures and writes doc/temperature_budget.rst. `make runs RUN=name DIRS="..."` writes
+the rows of one run into the record of runs, doc/runs.csv, from signoff's run folders
+(`CONFIG_NAME=hackle_therm` for `signoff sim` folders, and `COMMIT=hash` when the tree has moved on
+since the run).
 
 The control holds the phases (clk_a high) for the first 12 of its 20 wake-up cycles, so that no
-block switches before the bias and vcm are up, and the zcd is chopped with the same swap_h that
-exchanges the front end's currents at half length.
+block switches before the bias and vcm are up, and the zcd is chopped with the same swap that
+exchanges the front end's currents at half length. The core retimes swap and reset into phi1
+(swap_r, rst_r), so that neither changes while phi2 integrates.
 
 ## Tools
 
 The project uses what the machine has installed: ngspice 45 with its XSPICE code models and the
 `ivlng` co-simulation library, Icarus Verilog 13, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2
-PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages (make, tcl, tcllib, rsync) and stops
-with an error where one of the others is missing.
+PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages (make, tcl, tcllib, rsync), finds
+`ivlng.so` beside the installed ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`, and stops with
+an error where any of them is missing.
 
 Sign-off is the `signoff` command, which the project needs but does not contain. `make signoff`
 runs `signoff run` on its two configurations side by side: `signoff/hackle_therm.toml` (the whole
@@ -118,22 +112,13 @@ benches limit the step to 10 ns (the block benches set their own), and the whole
 places a time point every 1 ns through power-up, on a source that no block sees
 (Design failures, "Record CPU: the clock pin buffer and a 10 ns step limit").
 
-Time of each bench at one corner, one core (schematic, signoff sim runs with 6 to 8 runs on the 8
-cores): a conversion record 37 to 38 minutes at tt, ss_cold and ff_hot (31 to 36 in CI); wakeup about 3.5 minutes;
-core about 4.5 minutes; powerdown about 40 s; core_alone about 1.5 minutes; frontend about 4 CPU-seconds a sample;
-zcd_trip one to two CPU-minutes a sample; the ripple bench three records side by side, a quiet
-one 32 to 33 minutes and a rippled one 45 to 52 (with 6 runs on the 8 cores).
-
-The last `.ci/run` on a clean clone ran on commit 24a2849 and failed (SIGNOFF FAIL for both
-configurations, 2196 s): with the clock pin's load at 2.26 fF in place of 2 fF, the ss_cold
-conversion and the core configuration's ff_hot record stopped with "timestep too small" (Design
-failures, "Records stopped with the clock pin at 2.26 fF"). The load is back at 2 fF, so the
-netlists and benches are again those of ea6bb3f, apart from comments; CI has not been run again
-on the final commit. The run on ea6bb3f took 2339 s of wall time on 8 cores (00:48 to 01:27 UTC on
-2026-12-24), with nothing else running. It passed: `make test` ended with
-SIGNOFF OPEN for both configurations, every open item being on `signoff/pending`, with the same
-figures as the run before on 5b287f4 (3061 s). The three conversion records of each configuration
-took most of that time, 31 to 36 minutes of one core each (39 to 44 on 5b287f4).
+The last `.ci/run` on a clean clone ran on commit b5b3174 (run ci in the record of runs) and
+failed after about 75 minutes of wall time on 8 cores: besides the stopped record above, one of
+30 zcd mismatch samples tripped outside the zcd_trip bench's sweep, and the planted swap fault did
+not register because the logic bench then exited non-zero. The logic bench for signoff is now
+`make logic-figures`, which prints the counts and leaves the judgement to the row (checked with
+`signoff run --only faults`); the zcd sample is listed in `signoff/pending`. CI has not been run
+again since.
 
 ## Layout of the repository
 

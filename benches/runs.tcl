@@ -136,12 +136,13 @@ proc runs::stops {point} {
 
 # CPU TIME
 # signoff keeps no CPU time of a bench. A bench script that runs its own ngspice processes writes
-# cpu.txt in its folder, a line for each process: name, user and system seconds. A command bench
-# must have one if it is the conversion bench. Any other bench has none, and its row says '-'.
+# cpu.txt in its folder, a line for each process: name, user and system seconds, and one folder for
+# each process with its run.sp. Such a bench must have its CPU time. Any other bench has none, and
+# its row says '-'.
 proc runs::cpu_minutes {point} {
     set path [file join $point cpu.txt]
     if {![file exists $path]} {
-        if {![file exists [file join $point command.log]] || [file tail [file dirname $point]] ne "conversion"} {
+        if {[llength [glob -nocomplain -directory $point */run.sp]] == 0} {
             return -
         }
         set records [lsort [glob -nocomplain -directory $point */cpu.txt]]

@@ -427,7 +427,7 @@ same size as at the ripple source's repeat points, is not found yet; it is open 
 CPU (see the pending list, cpu_time).
 
 Rippled records failed their operating point, then stopped at the source's repeats
------------------------------------------------------------------------------------
+----------------------------------------------------------------------------------
 tt, ripple bench (signoff sim outside CI, from a copy of the configuration under build/ with a
 longer time-out): the 100 mV and 200 mV records stopped at once with "Transient op failed, timestep
 too small" at the bias's Q1. The ripple source started at -pp/2 at 0 s, where VDDA's ramp starts at
@@ -455,20 +455,19 @@ of one core and a rippled one 45 to 52, with six runs on the 8 cores.
 Slow segment with a switched gate
 ---------------------------------
 core_alone, tt, 25 C (signoff sim on the working tree, schematic, not in the record of runs): the
-first slow segment switched the gate of its
-0.6/8 um source between VDDA and its reference. The gate took 150 ns to fall from 3.30 to 2.66 V,
-since the reference diode carries only 100 nA, so the source never brought vx back up before phi2
-ended, and vx ended phi2 about 1.1 mV below vcm as it had without the segment. The gate of each
-ramp source now stays on its reference and the source terminal is switched, to VDDA when on and
-to the reference when off, which stops the current within a nanosecond and moves no gate charge.
+first slow segment switched the gate of its 0.6/8 um source between VDDA and its reference. The gate
+took 150 ns to fall from 3.30 to 2.66 V, since the reference diode carries only 100 nA, so the
+source never brought vx back up before phi2 ended, and vx ended phi2 about 1.1 mV below vcm as it
+had without the segment. The gate of each ramp source now stays on its reference and the source
+terminal is switched, to VDDA when on and to the reference when off, which stops the current within
+a nanosecond and moves no gate charge.
 
 
 Residue read on the phi2 edge
 -----------------------------
 core_alone at the three corners (working tree, not in the record of runs): the bench read vx where
-phi2 had fallen to 90%, and by then the
-edge had pulled vx down by 14 to 19 mV through the switches' gates. vx is now read 1 ns before
-phi2 starts to fall.
+phi2 had fallen to 90%, and by then the edge had pulled vx down by 14 to 19 mV through the switches'
+gates. vx is now read 1 ns before phi2 starts to fall.
 
 
 Residue after the slow segment
@@ -477,45 +476,62 @@ core_alone at tt, ss_cold and ff_hot (signoff sim, schematic). The target is a c
 within 0.5 mV at the end of phi2. Four settings were run. The first three ran on the working tree
 during the repair and are not in the record of runs; the kept one is.
 
-- Slow source 5 nA, coarse source gate-switched (0.3/8 um): 0.51 to 0.59 mV, but at 125 C one
-  cycle at tt and one at ss_cold did not finish in phi2. The coarse source's channel charge went
-  onto vo as it switched off, and vx overshot the crossing by up to 55 mV.
+- Slow source 5 nA, coarse source gate-switched (0.3/8 um): 0.51 to 0.59 mV, but at 125 C one cycle
+  at tt and one at ss_cold did not finish in phi2. The coarse source's channel charge went onto vo
+  as it switched off, and vx overshot the crossing by up to 55 mV.
 - Slow 4 nA, coarse source 0.3/4 um: 0.55 to 0.58 mV, every cycle finished, with 10 ns to spare at
   ss_cold and 125 C, and vo leaked 6.0 pA at ff_hot, 3.6 V and 125 C.
-- Slow 4 nA, coarse source switched at its source: 0.55 to 0.58 mV, a coarse overshoot of 14 to
-  20 mV and 2.2 pA of leakage. With 5 nA a cycle at ss_cold and 3.6 V did not finish (its slow
-  segment took 291 ns).
-- Slow 7.5 nA, kept: 0.63 to 0.70 mV at all nine points of three corners and 3.0, 3.3 and
-  3.6 V, with at least 56 ns to spare (runs runs-core_alone and runs-core_alone_supply).
+- Slow 4 nA, coarse source switched at its source: 0.55 to 0.58 mV, a coarse overshoot of 14 to 20
+  mV and 2.2 pA of leakage. With 5 nA a cycle at ss_cold and 3.6 V did not finish (its slow segment
+  took 291 ns).
+- Slow 7.5 nA, kept: 0.63 to 0.70 mV at all nine points of three corners and 3.0, 3.3 and 3.6 V,
+  with at least 56 ns to spare (runs runs-core_alone and runs-core_alone_supply).
 
-The residue hardly follows the slow current because most of it is the zcd's own kick as it trips:
-at tt and 25 C vx rose 0.55 mV in the 9 ns in which vxhi rose, where the slope alone gives about
-0.1 mV. Reaching 0.5 mV needs a zcd whose output stage kicks its input less, which is not part of
-this repair, so the figure is listed with the pending items. Its drift is what the trim leaves,
-and that is within 0.018 fC a cycle from 25 C at every point.
+The residue hardly follows the slow current because most of it is the zcd's own kick as it trips: at
+tt and 25 C vx rose 0.55 mV in the 9 ns in which vxhi rose, where the slope alone gives about 0.1
+mV. Reaching 0.5 mV needs a zcd whose output stage kicks its input less, which is not part of this
+repair, so the figure is listed with the pending items. Its drift is what the trim leaves, and that
+is within 0.018 fC a cycle from 25 C at every point.
 
 
 Leakage of the floating vo at 125 C
 -----------------------------------
-kickback bench at ff_hot, 3.6 V and 125 C (signoff sim on the working tree during the repair, not
-in the record of runs): with the preset's stack and the gate-switched coarse source, vo gained
-20.6 pA. An operating point with vo held at 1.0 V gave the parts: 31.8 pA out
-through the preset's stack, whose middle node sat at 31 mV, and 8.9 pA into vo from the coarse
-source (2.85 pA of channel, 2.4 pA of GIDL and 3.7 pA from the drain's gate-edge junction, all in
-proportion to its width). The stack's middle node is now held at VDDA when off, the coarse and
-slow sources are switched at their sources (so their gates stay near their drains and draw no
-GIDL), and the devices on vo are of minimum width: 2.2 pA worst (run runs-blocks).
+kickback bench at ff_hot, 3.6 V and 125 C (signoff sim on the working tree during the repair, not in
+the record of runs): with the preset's stack and the gate-switched coarse source, vo gained 20.6 pA.
+An operating point with vo held at 1.0 V gave the parts: 31.8 pA out through the preset's stack,
+whose middle node sat at 31 mV, and 8.9 pA into vo from the coarse source (2.85 pA of channel, 2.4
+pA of GIDL and 3.7 pA from the drain's gate-edge junction, all in proportion to its width). The
+stack's middle node is now held at VDDA when off, the coarse and slow sources are switched at their
+sources (so their gates stay near their drains and draw no GIDL), and the devices on vo are of
+minimum width: 2.2 pA worst (run runs-blocks).
 
 
 Core bench on bench sources
 ---------------------------
-core bench, tt (signoff sim on the working tree and on copies of it, schematic, not in the record
-of runs): to see eight transfers in each swap state within 17
-cycles, a version of the bench drove the level shifters, phasegen, the bias, the front end and
-the core from bench sources with the control's edges, in place of the control. It stopped with a
-1.25e-20 s step in a front-end or bias npn13G2 between 15.4 and 18.0 us, within three cycles of
-the first phase, in five of five runs: with the repaired core, with the earlier ramp, without the
-retiming latches and with the earlier bias. The bench on the whole macro with the control in
-Icarus finished its 42 us with the repaired core. The cause of the difference is not found. The
-bench now runs the whole macro past the control's own swap, at the middle of a 256-cycle count,
-and reads the eight cycles on each side of it.
+core bench, tt (signoff sim on the working tree and on copies of it, schematic, not in the record of
+runs): to see eight transfers in each swap state within 17 cycles, a version of the bench drove the
+level shifters, phasegen, the bias, the front end and the core from bench sources with the control's
+edges, in place of the control. It stopped with a 1.25e-20 s step in a front-end or bias npn13G2
+between 15.4 and 18.0 us, within three cycles of the first phase, in five of five runs: with the
+repaired core, with the earlier ramp, without the retiming latches and with the earlier bias. The
+bench on the whole macro with the control in Icarus finished its 42 us with the repaired core. The
+cause of the difference is not found. The bench now runs the whole macro past the control's own
+swap, at the middle of a 256-cycle count, and reads the eight cycles on each side of it.
+
+
+zcd sample outside the sweep
+----------------------------
+CI on b5b3174 (run ci in the record of runs), zcd_trip, 30 mismatch samples at tt: the bench drove
+vx 40 mV each way past vcm, and sample 8 tripped outside that span at -40 C, so its run gave no
+value and both drift rows failed. The other 29 samples met them. A sweep of 70 mV each way, with a
+higher coarse peak, lost the slow crossing in 5 of 8 samples (signoff sim on the working tree, not
+in the record of runs) and was not kept. Open, see the pending list.
+
+
+Planted swap fault hidden by the logic bench's exit
+---------------------------------------------------
+CI on b5b3174 (run ci): the swap one cycle late gave four sequence failures, but the logic bench's
+command, ``make logic``, exited non-zero on them, so signoff read an error rather than a failed
+row and the fault did not count as caught. signoff's logic bench is now ``make logic-figures``,
+which prints the counts and fails only when the bench stops before printing them. ``make logic``
+runs it and then fails on any failure or unknown output.

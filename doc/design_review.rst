@@ -253,7 +253,8 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        segment's crossing is 0.001 to 0.009 fC in the first six mismatch samples.
      - core_alone bench at tt, ss_cold and ff_hot at 3.0, 3.3 and 3.6 V (runs runs-core_alone and
        runs-core_alone_supply); zcd_trip, 30 samples, in CI (rows zcd_drift_cold and
-       zcd_drift_hot), and 6 samples in run runs-zcd_trip_six
+       zcd_drift_hot; in run ci sample 8 tripped outside the sweep, see the pending list), and
+       6 samples in run runs-zcd_trip_six
    * - W2
      - bias bench, ss, -40 C, VDDA 3.0 V: the vref branch carries 1.22 of its 2 uA, vcm moves
        0.15 to 0.3 V/V with VDDA, and vref carries 10 mV pp under 100 mV of ripple.
@@ -278,13 +279,15 @@ and the run that made it is named in the record of runs (doc/runs.csv).
      - serious
      - The preset's stack holds its middle node at VDDA when off, the coarse and slow sources are
        switched at the source, and the devices on vo are of minimum width. The kickback bench
-       sweeps vo from 0.65 V and no longer subtracts leakage: 2.2 pA worst at ff_hot, 3.6 V,
-       125 C.
+       sweeps vo from 0.65 V and no longer subtracts leakage: 2.24 pA worst, at ss_cold, 3.6 V
+       and 125 C.
      - kickback bench, rows vo_kickback and vo_leakage (run runs-blocks)
    * - W5
      - The core bench counts swap-low cycles only.
      - minor
-     - Sixteen transfers, eight in each swap state, and the chopped charge error printed.
+     - Sixteen transfers, eight in each swap state, read on either side of the control's own swap,
+       and the chopped charge error printed. No run of the bench has finished yet (see the
+       pending list, core_bench).
      - core bench; tests/core.test (a record in one swap state fails)
    * - W6
      - A linear count-to-temperature mapping fitted at tt leaves -2.3 C at both ends after the
@@ -298,7 +301,10 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        factor of 2; the README's figures name no run.
      - serious
      - ``make logic`` fails on any sequence failure, the row logic_sequence reads the count, and a
-       swap one cycle late (tests/faults/swap_late.patch) must fail it. tests/all.tcl fails on a
+       swap one cycle late (tests/faults/swap_late.patch) must fail it. In run ci the fault was
+       not caught, since the bench's command failed with it; signoff's command is now
+       ``make logic-figures`` (Design failures, "Planted swap fault hidden by the logic bench's
+       exit"). tests/all.tcl fails on a
        skipped test, the missing-input tests check the message, settle_us is pinned, every script
        reads samples through benches/samples.tcl, ``make crossings`` exits non-zero on a failed
        case, and every figure cites doc/runs.csv, written by benches/runs.tcl.

@@ -22,6 +22,10 @@ test view-layout {a spec figure without .schematic marks the run as on layout} -
     lindex [runs::rows ci abc1234 [list [case runs_layout]]] 0 5
 } -result layout
 
+test view-models {a models report names no figure .schematic, and its notes say that no layout was extracted} -body {
+    lindex [runs::rows ci abc1234 [list [case runs_models]]] 0 5
+} -result schematic
+
 test folders-in-order {rows follow the folders in the order given} -body {
     set rows [runs::rows ci abc1234 [list [case runs_layout] [case runs_macro]]]
     lmap row $rows { list [lindex $row 3] [lindex $row 4] }

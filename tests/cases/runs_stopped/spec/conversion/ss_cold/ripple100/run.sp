@@ -1,0 +1,2 @@
+rippled record
+.end

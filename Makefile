@@ -20,7 +20,10 @@ unit:
 	tclsh tests/all.tcl
 
 # Both configurations run side by side on their own share of the cores, since each is held up by
-# its three 256-cycle conversions, and the first failure is reported at the end.
+# its three 256-cycle conversions, and the first failure is reported at the end. The core's
+# configuration runs at nice 5, as the macro's rippled records (about 63 CPU-minutes each in run ci)
+# are the longest processes and set CI's wall time; the core's three quiet records fill the cores
+# that they leave.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_JOBS ?= 3
 MACRO_JOBS ?= 5
@@ -29,7 +32,7 @@ signoff: build/hackle_ctrl.vvp
 	@test "$(CONFIGS)" = "signoff/core.toml signoff/hackle_therm.toml" || \
 	    { echo "signoff/ holds a configuration that make signoff does not run: $(CONFIGS)"; exit 1; }
 	mkdir -p build
-	$(SIGNOFF) run -j $(CORE_JOBS) signoff/core.toml > build/core.signoff.log 2>&1 & core=$$!; \
+	nice -n 5 $(SIGNOFF) run -j $(CORE_JOBS) signoff/core.toml > build/core.signoff.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run -j $(MACRO_JOBS) signoff/hackle_therm.toml; macro=$$?; \
 	wait $$core; core_status=$$?; cat build/core.signoff.log; \
 	test $$macro -eq 0 -a $$core_status -eq 0

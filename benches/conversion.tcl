@@ -279,7 +279,10 @@ proc conversion::finished {name channel} {
 }
 
 # Each record is one single-thread ngspice process in a folder of its own. The shell around it
-# writes the process's CPU seconds (user and system) to cpu.txt, and stops it on a TERM.
+# writes the process's CPU seconds (user and system) to cpu.txt, and stops it on a TERM. A rippled
+# record costs about 40% more CPU than the quiet one and is the longest process of a CI run, so the
+# quiet record runs at nice 5: on a full machine the rippled one keeps its core and the quiet one
+# takes what is left (a lower priority changes no figure).
 proc conversion::run {names} {
     variable amplitudes
     variable status
@@ -303,7 +306,8 @@ proc conversion::run {names} {
         puts $channel [deck $root $name]
         close $channel
         file link -symbolic [file join $place hackle_ctrl.vvp] $control
-        set script {trap 'kill $child 2>/dev/null' TERM; ngspice -b run.sp > run.log 2>&1 & child=$!; wait $child; code=$?; times > cpu.txt; exit $code}
+        set nice [expr {[dict get $amplitudes $name] == 0 ? 5 : 0}]
+        set script "trap 'kill \$child 2>/dev/null' TERM; nice -n $nice ngspice -b run.sp > run.log 2>&1 & child=\$!; wait \$child; code=\$?; times > cpu.txt; exit \$code"
         set pipe [open |[list sh -c "cd [list $place] && { $script; }"] r]
         dict set shells $name [pid $pipe]
         fconfigure $pipe -blocking 0

@@ -17,7 +17,7 @@ Cwizcd izcd 0 20f  ; wire estimate
 * zen is high from phi1 on and the reset switch opens at 510 ns, through an inverter with
 * phasegen's output sizes. swap_h comes from an up-shifter output, static in each run.
 Vzen zen 0 pwl(0 0 0.5u {vdd})
-Vphi1e_n phi1e_n 0 pulse(0 {vdd} 510n 0.5n 0.5n 8u 16u)
+Vphi1e_n phi1e_n 0 pulse(0 {vdd} 510n 0.5n 0.5n 10u 20u)
 XMpe phi1e phi1e_n vdda vdda sg13_hv_pmos w=3.5u l=0.4u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XMne phi1e phi1e_n 0 0 sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Cwphi1e phi1e 0 30f  ; wire estimate
@@ -28,10 +28,11 @@ Cwswap swap_h 0 30f  ; wire estimate and the sampler's bus switches
 
 * INTEGRATOR ISLAND
 * vx carries the seven units of the array and C_I, whose far plate is driven as the ramp drives vo:
-* preset to ground, coarse up past vcm, the fine slope of 0.065 mV/ns at vx down to about 40 mV below
-* it, and back up at a quarter of that, as the slow segment does, to 40 mV above it. vx meets vcm
+* preset to ground, coarse up past vcm, the fine slope of 0.065 mV/ns at vx down to about 60 mV below
+* it, and back up at a quarter of that, as the slow segment does, to 60 mV above it. vx meets vcm
 * near 1.18 V on vo, since the reset switch's charge shifts the island. Both spans cover the trip
-* points of the mismatch samples (sigma about 8 mV in each swap state).
+* points of the mismatch samples in each swap state: one of 30 lies near 38 mV at 25 C and past
+* 40 mV at -40 C, so a span of 40 mV missed it.
 XMrst vx phi1e vcm 0 sg13_hv_nmos w=0.68u l=0.45u as=0.231p ad=0.231p ps=2.04u pd=2.04u
 XCs1 vx 0 cap_cmim w=5.11u l=5.11u
 XCs2 vx 0 cap_cmim w=5.11u l=5.11u
@@ -43,7 +44,7 @@ XCs7 vx 0 cap_cmim w=5.11u l=5.11u
 Cwvx vx 0 8f  ; wire estimate
 XCi1 vx vo cap_cmim w=5.11u l=5.11u
 XCi2 vx vo cap_cmim w=5.11u l=5.11u
-Vo vo_src 0 pwl(0 0 0.5u 1.0 525n 1.0 535n 0 635n 1.46 2195n 0.99 7228n 1.37)
+Vo vo_src 0 pwl(0 0 0.5u 1.0 525n 1.0 535n 0 635n 1.46 2460n 0.91 9612n 1.45)
 Rvo vo_src vo 1k
 
 * COMPARATOR
@@ -73,13 +74,13 @@ foreach celsius -40 25 125
     alterparam swap=$state
     reset
     option temp=$celsius
-    tran 0.2n 7228n 0 0.5n
+    tran 0.2n 9612n 0 0.5n
     let half = vddc / 2
     let offset = v(vx) - v(vcm)
     meas tran coarse_cross when offset=0 rise=1 from=540n
     meas tran coarse_out when v(vxhi)=half rise=1 from=540n
-    meas tran down_out when v(vxhi)=half fall=1 from=640n to=2195n
-    meas tran up_out when v(vxhi)=half rise=1 from=2195n
+    meas tran down_out when v(vxhi)=half fall=1 from=640n to=2460n
+    meas tran up_out when v(vxhi)=half rise=1 from=2460n
     meas tran down_trip find offset at=down_out
     meas tran up_trip find offset at=up_out
     meas tran slope_from find offset at=1000n

@@ -525,13 +525,22 @@ CI on b5b3174 (run ci in the record of runs), zcd_trip, 30 mismatch samples at t
 vx 40 mV each way past vcm, and sample 8 tripped outside that span at -40 C, so its run gave no
 value and both drift rows failed. The other 29 samples met them. A sweep of 70 mV each way, with a
 higher coarse peak, lost the slow crossing in 5 of 8 samples (signoff sim on the working tree, not
-in the record of runs) and was not kept. Open, see the pending list.
+in the record of runs) and was not kept. The sweep now runs from the same coarse peak down to 56 mV
+below vcm and back up to 59 mV above it, with the reset switch held open to the end (a first try
+left its 8 us pulse as it was, so the switch closed before the slow crossing of the longer run).
+Over the first 8 samples (run runs-zcd_trip_eight) every run gives a value: sample 8 trips at -42.8
+and +43.0 mV at -40 C, its drift from 25 C is met at -40 C, and from 25 to 125 C it is 0.037 fC a
+cycle against 0.032. Open, see the pending list (zcd_drift_hot).
 
 
 Planted swap fault hidden by the logic bench's exit
 ---------------------------------------------------
 CI on b5b3174 (run ci): the swap one cycle late gave four sequence failures, but the logic bench's
 command, ``make logic``, exited non-zero on them, so signoff read an error rather than a failed
-row and the fault did not count as caught. signoff's logic bench is now ``make logic-figures``,
-which prints the counts and fails only when the bench stops before printing them. ``make logic``
-runs it and then fails on any failure or unknown output.
+row and the fault did not count as caught. A first fix, a command that exited 0 after printing the
+counts, still failed the same way in ``signoff sim`` on a patched copy, since the bench ended in
+``$fatal`` and signoff took the fatal line for a run with no value. signoff's logic bench is now
+``make logic-figures``, which runs the bench with ``+figures``: it prints the counts and finishes
+without ``$fatal``, and fails only when the bench stops before printing them. On the patched copy
+``signoff sim`` then read logic_sequence as missed (4, at most 0), and on a clean copy as met.
+``make logic`` runs it and then fails on any failure or unknown output.

@@ -52,11 +52,11 @@ Findings on the plan
      - Fourteen 256-cycle records fill most of the 30-minute CI aim.
      - serious
      - Not achieved. One 256-cycle record of the schematic first cost about an hour of CPU at tt,
-       because XSPICE holds trtol at 1 beside the co-simulated control; it now costs 31 to 38
-       minutes (see V8). A rippled record costs 45 to 52 minutes, so the ripple bench stops at
-       its time-out in CI and stays on the pending list; outside CI (signoff sim, schematic) its
-       shift is 0, 1 and 0/256 at tt, ss_cold and ff_hot.
-     - CI wall time in the README; pending list (cpu_time, ripple_100mv)
+       because XSPICE holds trtol at 1 beside the co-simulated control. In run ci a quiet record
+       of the repaired core cost 44 to 47 CPU-minutes and a rippled one 61 to 64; the conversion
+       bench runs the two side by side, so three corners make six records in CI, and the core's
+       configuration three more.
+     - CI wall time in the README; pending list (cpu_time)
    * - R7
      - After power-down the bs latch holds a stale decision and the first decision has no overdrive.
      - serious
@@ -82,14 +82,16 @@ Findings on the plan
    * - R11
      - Ripple at the final crossing depends on the integrator state, so it is not a DC error.
      - minor
-     - Budget line of 0.1 mV at vx during the fine phase. The ripple bench, outside CI, shows a
-       shift of the 256-cycle count of 0 to 1/256 at 100 mV and 0 to 2/256 at 200 mV over the
-       three corners; the vx line itself is not measured.
-     - ripple bench (signoff sim outside CI; not in CI, see the pending list)
+     - Budget line of 0.1 mV at vx during the fine phase. The conversion bench's rippled record
+       shifts the 256-cycle count by 0, 0 and 1/256 under 100 mV at tt, ss_cold and ff_hot (run
+       ci, schematic); the 200 mV record has not run on the repaired core (pending list,
+       ripple_200mv), and the vx line itself is not measured.
+     - conversion bench, row ripple_100mv in CI
    * - R12
      - 0.1 C per count cannot be reached with this transfer and 4096 cycles.
      - minor
-     - No fix within the specified transfer. About 0.19 C per count, listed as unmet.
+     - No fix within the specified transfer. 0.192 C per count at tt (VBE and dVBE of run
+       runs-budget_frontend, schematic), listed as unmet.
      - pending list (resolution)
 
 Cases from the second reading
@@ -253,7 +255,8 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        segment's crossing is 0.001 to 0.009 fC in the first six mismatch samples.
      - core_alone bench at tt, ss_cold and ff_hot at 3.0, 3.3 and 3.6 V (runs runs-core_alone and
        runs-core_alone_supply); zcd_trip, 30 samples, in CI (rows zcd_drift_cold and
-       zcd_drift_hot; in run ci sample 8 tripped outside the sweep, see the pending list), and
+       zcd_drift_hot; in run ci sample 8 tripped outside the sweep, which now spans it, and in
+       run runs-zcd_trip_eight it drifts 0.037 fC from 25 to 125 C, see the pending list), and
        6 samples in run runs-zcd_trip_six
    * - W2
      - bias bench, ss, -40 C, VDDA 3.0 V: the vref branch carries 1.22 of its 2 uA, vcm moves
@@ -304,10 +307,10 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        swap one cycle late (tests/faults/swap_late.patch) must fail it. In run ci the fault was
        not caught, since the bench's command failed with it; signoff's command is now
        ``make logic-figures`` (Design failures, "Planted swap fault hidden by the logic bench's
-       exit"). tests/all.tcl fails on a
-       skipped test, the missing-input tests check the message, settle_us is pinned, every script
-       reads samples through benches/samples.tcl, ``make crossings`` exits non-zero on a failed
-       case, and every figure cites doc/runs.csv, written by benches/runs.tcl.
+       exit"). tests/all.tcl fails on a skipped test, the missing-input tests check the message,
+       settle_us is pinned, every script reads samples through benches/samples.tcl, ``make
+       crossings`` exits non-zero on a failed case, and every figure cites doc/runs.csv, written
+       by benches/runs.tcl.
      - unit tests in CI; fault swap_late in CI
    * - W8
      - A record at ss_cold and 3.6 V stops at 260 of its 280 us with a 1.25e-20 s step.

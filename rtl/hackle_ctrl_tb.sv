@@ -170,7 +170,8 @@ module hackle_ctrl_tb;
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("sequence_failures = %0d", failures);
-        if (failures != 0 || unknown_outputs != 0)
+        // With +figures the bench only prints its counts, and the caller judges them.
+        if ((failures != 0 || unknown_outputs != 0) && !$test$plusargs("figures"))
             $fatal(1, "%0d sequence failures and %0d unknown outputs", failures, unknown_outputs);
         $finish;
     end

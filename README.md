@@ -116,8 +116,7 @@ The last `.ci/run` on a clean clone ran on commit b5b3174 (run ci in the record 
 failed after about 75 minutes of wall time on 8 cores: besides the stopped record above, one of
 30 zcd mismatch samples tripped outside the zcd_trip bench's sweep, and the planted swap fault did
 not register because the logic bench then exited non-zero. The logic bench for signoff is now
-`make logic-figures`, which prints the counts and leaves the judgement to the row (checked with
-`signoff run --only faults`); the zcd sample is listed in `signoff/pending`. CI has not been run
+`make logic-figures`, which prints the counts and leaves the judgement to the row; the zcd sample is listed in `signoff/pending`. CI has not been run
 again since.
 
 ## Layout of the repository

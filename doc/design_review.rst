@@ -289,9 +289,10 @@ and the run that made it is named in the record of runs (doc/runs.csv).
      - The core bench counts swap-low cycles only.
      - minor
      - Sixteen transfers, eight in each swap state, read on either side of the control's own swap,
-       and the chopped charge error printed. No run of the bench has finished yet (see the
-       pending list, core_bench).
-     - core bench; tests/core.test (a record in one swap state fails)
+       and the chopped charge error printed. At tt the whole macro gives 0.328 fC a cycle chopped
+       (0.274 with swap low, 0.382 with swap high), against 0.330 fC from core_alone at 25 C.
+     - core bench at tt, outside CI since no row reads it (run runs-core_bench); tests/core.test
+       (a record in one swap state fails)
    * - W6
      - A linear count-to-temperature mapping fitted at tt leaves -2.3 C at both ends after the
        25 C trim, and -3.2 C at ss.

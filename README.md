@@ -37,6 +37,7 @@ names its run in the record of runs, doc/runs.csv, which holds each run's commit
 | VDDA current averaged over a conversion | conversion | tt | 63.4 uA | ci | 80 uA |
 | Chopped vx residue at the end of phi2 | core_alone | three corners, 3.0 to 3.6 V | +0.63 to +0.70 mV, not met | runs-core_alone, runs-core_alone_supply | (plan: 0.5 mV) |
 | Drift of the chopped charge error from 25 C | core_alone | three corners, 3.0 to 3.6 V | within 0.018 fC a cycle | runs-core_alone, runs-core_alone_supply | 0.032 fC |
+| Chopped charge error a cycle in the whole macro, eight transfers in each swap state | core | tt | 0.328 fC (core_alone at 25 C: 0.330) | runs-core_bench | none |
 | vo leakage at 125 C and 3.6 V | kickback | three corners | 2.24 pA | runs-blocks | 5.4 pA |
 | vcm branch over izcd, 2.95 and 3.6 V | bias | three corners | 2.03 to 2.08 | runs-blocks | 1.85 to 2.26 |
 | Swap and reset retimed clear of phi2 | retime | three corners | 9.8, 5.7 and 2.8 ns of margin | runs-blocks | 0 |

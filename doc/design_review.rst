@@ -317,7 +317,10 @@ and the run that made it is named in the record of runs (doc/runs.csv).
      - A record at ss_cold and 3.6 V stops at 260 of its 280 us with a 1.25e-20 s step.
      - serious
      - Every record runs once more at the other supply end of its corner (``make records``), and
-       the records' CPU is kept in the record of runs. See the pending list for what is open.
+       the records' CPU is kept in the record of runs. tt at 3.0 and 3.6 V and ff_hot at 3.0 V
+       finish both records: error_lsb 1.40, 1.27 and 1.59/256, shift under 100 mV 0, 1 and
+       1/256, 110 to 118 CPU-minutes a pair. ss_cold at 3.6 V still stops at 25.2 us, and in run
+       ci the core configuration's record at tt stopped at 18.0 us (pending list, records).
      - ``make records`` (runs records-tt_3v0, records-tt_3v6, records-ss_cold_3v6 and
        records-ff_hot_3v0)
 

@@ -44,7 +44,8 @@ names its run in the record of runs, doc/runs.csv, which holds each run's commit
 
 Not met or not measured yet, each with its reason in `signoff/pending`: the vx residue, whole-macro
 records that stop (the core configuration's record at tt in CI, and ss_cold at 3.6 V outside
-it), the record's CPU, the model, the control's flow, the core layout, most planted faults, the
+it; the other supply ends finish, runs records-tt_3v0, records-tt_3v6 and records-ff_hot_3v0), one
+zcd mismatch sample's drift at 125 C, the record's CPU, the model, the control's flow, the core layout, most planted faults, the
 datasheet and the resolution of 0.1 C per count.
 
 ## Ports

@@ -530,7 +530,8 @@ below vcm and back up to 59 mV above it, with the reset switch held open to the 
 left its 8 us pulse as it was, so the switch closed before the slow crossing of the longer run).
 Over the first 8 samples (run runs-zcd_trip_eight) every run gives a value: sample 8 trips at -42.8
 and +43.0 mV at -40 C, its drift from 25 C is met at -40 C, and from 25 to 125 C it is 0.037 fC a
-cycle against 0.032. Open, see the pending list (zcd_drift_hot).
+cycle against 0.032. In CI on a761285 (run ci2) all 30 samples gave values, all met the cold row,
+and sample 8 alone missed the hot one. Open, see the pending list (zcd_drift_hot).
 
 
 Planted swap fault hidden by the logic bench's exit

@@ -53,7 +53,8 @@ Findings on the plan
      - serious
      - Not achieved. One 256-cycle record of the schematic first cost about an hour of CPU at tt,
        because XSPICE holds trtol at 1 beside the co-simulated control. In run ci a quiet record
-       of the repaired core cost 44 to 47 CPU-minutes and a rippled one 61 to 64; the conversion
+       of the repaired core cost 44 to 47 CPU-minutes and a rippled one 61 to 64, and in run ci2,
+       with the same netlists, 54 to 58 and 75 to 76, so CI took 76 minutes; the conversion
        bench runs the two side by side, so three corners make six records in CI, and the core's
        configuration three more.
      - CI wall time in the README; pending list (cpu_time)
@@ -308,11 +309,11 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        swap one cycle late (tests/faults/swap_late.patch) must fail it. In run ci the fault was
        not caught, since the bench's command failed with it; signoff's command is now
        ``make logic-figures`` (Design failures, "Planted swap fault hidden by the logic bench's
-       exit"). tests/all.tcl fails on a skipped test, the missing-input tests check the message,
-       settle_us is pinned, every script reads samples through benches/samples.tcl, ``make
-       crossings`` exits non-zero on a failed case, and every figure cites doc/runs.csv, written
-       by benches/runs.tcl.
-     - unit tests in CI; fault swap_late in CI
+       exit"); in run ci2 it was caught. tests/all.tcl fails on a skipped test, the
+       missing-input tests check the message, settle_us is pinned, every script reads samples
+       through benches/samples.tcl, ``make crossings`` exits non-zero on a failed case, and every
+       figure cites doc/runs.csv, written by benches/runs.tcl.
+     - unit tests in CI; fault swap_late in CI (run ci2)
    * - W8
      - A record at ss_cold and 3.6 V stops at 260 of its 280 us with a 1.25e-20 s step.
      - serious

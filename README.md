@@ -32,9 +32,9 @@ names its run in the record of runs, doc/runs.csv, which holds each run's commit
 
 | Figure | Bench | Corner | Value | Run | Limit |
 |---|---|---|---|---|---|
-| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.33, 1.27, 1.41 | ci | 3/256 |
-| Shift of the count under 100 mV pp of VDDA ripple | conversion | tt, ss_cold, ff_hot | 0, 0, 1 | ci | 2/256 |
-| VDDA current averaged over a conversion | conversion | tt | 63.4 uA | ci | 80 uA |
+| 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.33, 1.27, 1.41 | ci2 (ci the same) | 3/256 |
+| Shift of the count under 100 mV pp of VDDA ripple | conversion | tt, ss_cold, ff_hot | 0, 0, 1 | ci2 (ci the same) | 2/256 |
+| VDDA current averaged over a conversion | conversion | tt | 63.4 uA | ci2 (ci the same) | 80 uA |
 | Chopped vx residue at the end of phi2 | core_alone | three corners, 3.0 to 3.6 V | +0.63 to +0.70 mV, not met | runs-core_alone, runs-core_alone_supply | (plan: 0.5 mV) |
 | Drift of the chopped charge error from 25 C | core_alone | three corners, 3.0 to 3.6 V | within 0.018 fC a cycle | runs-core_alone, runs-core_alone_supply | 0.032 fC |
 | Chopped charge error a cycle in the whole macro, eight transfers in each swap state | core | tt | 0.328 fC (core_alone at 25 C: 0.330) | runs-core_bench | none |
@@ -114,12 +114,15 @@ benches limit the step to 10 ns (the block benches set their own), and the whole
 places a time point every 1 ns through power-up, on a source that no block sees
 (Design failures, "Record CPU: the clock pin buffer and a 10 ns step limit").
 
-The last `.ci/run` on a clean clone ran on commit b5b3174 (run ci in the record of runs) and
-failed after about 75 minutes of wall time on 8 cores: besides the stopped record above, one of
-30 zcd mismatch samples tripped outside the zcd_trip bench's sweep, and the planted swap fault did
-not register because the logic bench then exited non-zero. The logic bench for signoff is now
-`make logic-figures`, which prints the counts and leaves the judgement to the row; the zcd sample is listed in `signoff/pending`. CI has not been run
-again since.
+The last `.ci/run` on a clean clone ran on commit a761285 (run ci2 in the record of runs), with
+nothing else running on the machine's 8 cores: both configurations ended SIGNOFF OPEN (everything
+that failed is on `signoff/pending`), so it exited 0, in 4570 s (76.2 minutes) of wall time, over
+the 75 minutes that CI may take. The planted swap fault was caught. The run is set by its longest
+process, a rippled 256-cycle record, which cost 74.5 to 75.6 CPU-minutes in ci2 against 61 to 63
+in the run before (run ci, on b5b3174, with the same netlists); the quiet records cost 54.5 to 57.2
+against 44 to 47. The rippled records already had a core each from the start (the quiet records
+and the core's configuration run at nice 5), so CI's time now falls only with the record's own
+CPU, which is the pending row cpu_time.
 
 ## Layout of the repository
 

@@ -71,12 +71,14 @@ On a fresh machine of this kind two commands do everything:
     make          # builds the control for co-simulation, converts once at typical, prints the reading
     make test     # CI's check: the measurement tests, then signoff run on both configurations
 
-There is no real-number model yet, so `make` runs the transistors: one 256-cycle record, about 38
-minutes of one core at tt. It prints the count of ones, the predicted mean `mu_pred` and
-`error_lsb`, the difference in 1/256 between the count and the mean predicted from the VBE and dVBE
-simulated in the same run. `make convert CORNER=ss_cold` runs another corner. `make crossings` runs the shortest
-bench of each block at four crossings of the ranges, outside CI ("Crossings of the ranges" in doc/), and
-`make logic` runs the control's Icarus bench alone and fails on any sequence failure.
+There is no real-number model yet, so `make` runs the transistors: a quiet 256-cycle record and
+one under 100 mV of VDDA ripple, side by side on two cores, which took 44 to 57 and 61 to 76
+CPU-minutes at each corner in runs ci and ci2. It prints the count of ones, the predicted mean
+`mu_pred`, `error_lsb` (the difference in 1/256 between the count and the mean predicted from the
+VBE and dVBE simulated in the same run) and the ripple's shift of the count. `make convert
+CORNER=ss_cold` runs another corner. `make crossings` runs the shortest bench of each block at four
+crossings of the ranges, outside CI ("Crossings of the ranges" in doc/), and `make logic` runs the
+control's Icarus bench alone and fails on any sequence failure.
 
 Outside CI, `make records` runs the conversion bench at the other supply end of each corner (tt
 at 3.0 and 3.6 V, ss_cold at 3.6 V, ff_hot at 3.0 V), `make ripple200` runs the quiet and the

@@ -34,6 +34,7 @@ names its run in the record of runs, doc/runs.csv, which holds each run's commit
 |---|---|---|---|---|---|
 | 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.33, 1.27, 1.41 | ci2 (ci the same) | 3/256 |
 | Shift of the count under 100 mV pp of VDDA ripple | conversion | tt, ss_cold, ff_hot | 0, 0, 1 | ci2 (ci the same) | 2/256 |
+| Shift of the count under 200 mV pp of VDDA ripple, outside CI (`make ripple200`) | conversion | tt, ss_cold, ff_hot | 1, 0, 1 | ripple200 | 2/256 (stretch) |
 | VDDA current averaged over a conversion | conversion | tt | 63.4 uA | ci2 (ci the same) | 80 uA |
 | Chopped vx residue at the end of phi2 | core_alone | three corners, 3.0 to 3.6 V | +0.63 to +0.70 mV, not met | runs-core_alone, runs-core_alone_supply | (plan: 0.5 mV) |
 | Drift of the chopped charge error from 25 C | core_alone | three corners, 3.0 to 3.6 V | within 0.018 fC a cycle | runs-core_alone, runs-core_alone_supply | 0.032 fC |

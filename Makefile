@@ -21,8 +21,8 @@ unit:
 
 # Both configurations run side by side on their own share of the cores, since each is held up by
 # its three 256-cycle conversions, and the first failure is reported at the end. The core's
-# configuration runs at nice 5, as the macro's rippled records (about 63 CPU-minutes each in run ci)
-# are the longest processes and set CI's wall time; the core's three quiet records fill the cores
+# configuration runs at nice 5, as the macro's rippled records (61 to 76 CPU-minutes each in runs ci
+# and ci2) are the longest processes and set CI's wall time; the core's three quiet records fill the cores
 # that they leave.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_JOBS ?= 3

@@ -528,10 +528,19 @@ higher coarse peak, lost the slow crossing in 5 of 8 samples (signoff sim on the
 in the record of runs) and was not kept. The sweep now runs from the same coarse peak down to 56 mV
 below vcm and back up to 59 mV above it, with the reset switch held open to the end (a first try
 left its 8 us pulse as it was, so the switch closed before the slow crossing of the longer run).
-Over the first 8 samples (run runs-zcd_trip_eight) every run gives a value: sample 8 trips at -42.8
+Over the first 8 samples (run runs-zcd_trip_eight, schematic) every run gives a value: sample 8 trips at -42.8
 and +43.0 mV at -40 C, its drift from 25 C is met at -40 C, and from 25 to 125 C it is 0.037 fC a
 cycle against 0.032. In CI on a761285 (run ci2) all 30 samples gave values, all met the cold row,
-and sample 8 alone missed the hot one. Open, see the pending list (zcd_drift_hot).
+and sample 8 alone missed the hot one (schematic). Open, see the pending list (zcd_drift_hot).
+
+
+Supply-end records judged by signoff's exit
+-------------------------------------------
+make records, on 88f0802: the three records that finished (runs records-tt_3v0, records-tt_3v6 and
+records-ff_hot_3v0, schematic) left no result file, because the target failed whenever signoff sim
+exited non-zero, and it always does while the model's row gives no value. The targets of ``make
+records`` and ``make ripple200`` now keep the log and pass when the bench printed its own figures
+(error_lsb and the ripple's shift), and fail when it did not.
 
 
 Planted swap fault hidden by the logic bench's exit

@@ -291,7 +291,8 @@ and the run that made it is named in the record of runs (doc/runs.csv).
      - minor
      - Sixteen transfers, eight in each swap state, read on either side of the control's own swap,
        and the chopped charge error printed. At tt the whole macro gives 0.328 fC a cycle chopped
-       (0.274 with swap low, 0.382 with swap high), against 0.330 fC from core_alone at 25 C.
+       (0.274 with swap low, 0.382 with swap high), against 0.330 fC from core_alone at 25 C
+       (both schematic).
      - core bench at tt, outside CI since no row reads it (run runs-core_bench); tests/core.test
        (a record in one swap state fails)
    * - W6
@@ -320,8 +321,9 @@ and the run that made it is named in the record of runs (doc/runs.csv).
      - Every record runs once more at the other supply end of its corner (``make records``), and
        the records' CPU is kept in the record of runs. tt at 3.0 and 3.6 V and ff_hot at 3.0 V
        finish both records: error_lsb 1.40, 1.27 and 1.59/256, shift under 100 mV 0, 1 and
-       1/256, 110 to 118 CPU-minutes a pair. ss_cold at 3.6 V still stops at 25.2 us, and in run
-       ci the core configuration's record at tt stopped at 18.0 us (pending list, records).
+       1/256, 110 to 118 CPU-minutes a pair (schematic). ss_cold at 3.6 V still stops at 25.2 us,
+       and in runs ci and ci2 the core configuration's record at tt stopped at 18.0 us (pending
+       list, records).
      - ``make records`` (runs records-tt_3v0, records-tt_3v6, records-ss_cold_3v6 and
        records-ff_hot_3v0)
 

@@ -86,7 +86,8 @@ Findings on the plan
      - Budget line of 0.1 mV at vx during the fine phase. The conversion bench's rippled record
        shifts the 256-cycle count by 0, 0 and 1/256 under 100 mV at tt, ss_cold and ff_hot (run
        ci, schematic), and the 200 mV record, outside CI, by 1, 0 and 1/256 (run ripple200,
-       schematic); the vx line itself is not measured.
+       schematic), both with the co-simulated control's timing; the vx line itself is not
+       measured.
      - conversion bench, row ripple_100mv in CI
    * - R12
      - 0.1 C per count cannot be reached with this transfer and 4096 cycles.

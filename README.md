@@ -33,8 +33,8 @@ names its run in the record of runs, doc/runs.csv, which holds each run's commit
 | Figure | Bench | Corner | Value | Run | Limit |
 |---|---|---|---|---|---|
 | 256-cycle mean from reset against VBE and dVBE (`error_lsb`) | conversion | tt, ss_cold, ff_hot | 1.33, 1.27, 1.41 | ci2 (ci the same) | 3/256 |
-| Shift of the count under 100 mV pp of VDDA ripple | conversion | tt, ss_cold, ff_hot | 0, 0, 1 | ci2 (ci the same) | 2/256 |
-| Shift of the count under 200 mV pp of VDDA ripple, outside CI (`make ripple200`) | conversion | tt, ss_cold, ff_hot | 1, 0, 1 | ripple200 | 2/256 (stretch) |
+| Shift of the count under 100 mV pp of VDDA ripple, with the co-simulated control | conversion | tt, ss_cold, ff_hot | 0, 0, 1 | ci2 (ci the same) | 2/256 |
+| Shift of the count under 200 mV pp of VDDA ripple, with the co-simulated control, outside CI (`make ripple200`) | conversion | tt, ss_cold, ff_hot | 1, 0, 1 | ripple200 | 2/256 (stretch) |
 | VDDA current averaged over a conversion | conversion | tt | 63.4 uA | ci2 (ci the same) | 80 uA |
 | Chopped vx residue at the end of phi2 | core_alone | three corners, 3.0 to 3.6 V | +0.63 to +0.70 mV, not met | runs-core_alone, runs-core_alone_supply | (plan: 0.5 mV) |
 | Drift of the chopped charge error from 25 C | core_alone | three corners, 3.0 to 3.6 V | within 0.018 fC a cycle | runs-core_alone, runs-core_alone_supply | 0.032 fC |
@@ -42,6 +42,10 @@ names its run in the record of runs, doc/runs.csv, which holds each run's commit
 | vo leakage at 125 C and 3.6 V | kickback | three corners | 2.24 pA | runs-blocks | 5.4 pA |
 | vcm branch over izcd, 2.95 and 3.6 V | bias | three corners | 2.03 to 2.08 | runs-blocks | 1.85 to 2.26 |
 | Swap and reset retimed clear of phi2 | retime | three corners | 9.8, 5.7 and 2.8 ns of margin | runs-blocks | 0 |
+
+The ripple's shift depends on whether phi1e falls before or after the ripple's edge 5 ns after the
+clock's falling edge. The co-simulation's bridges delay clk_a against the clock pin, and the shift
+with the control's own gate delay is not measured.
 
 Not met or not measured yet, each with its reason in `signoff/pending`: the vx residue, whole-macro
 records that stop (the core configuration's record at tt in CI, and ss_cold at 3.6 V outside

@@ -54,7 +54,8 @@ Findings on the plan
      - Not achieved. One 256-cycle record of the schematic first cost about an hour of CPU at tt,
        because XSPICE holds trtol at 1 beside the co-simulated control. In run ci a quiet record
        of the repaired core cost 44 to 47 CPU-minutes and a rippled one 61 to 64, and in run ci2,
-       with the same netlists, 54 to 58 and 75 to 76, so CI took 76 minutes; the conversion
+       with the same netlists, 54 to 58 and 75 to 76, so CI took 76 minutes (in run ci3, 50 to
+       51 and 68 to 70, and 71 minutes); the conversion
        bench runs the two side by side, so three corners make six records in CI, and the core's
        configuration three more.
      - CI wall time in the README; pending list (cpu_time)

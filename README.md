@@ -121,15 +121,16 @@ benches limit the step to 10 ns (the block benches set their own), and the whole
 places a time point every 1 ns through power-up, on a source that no block sees
 (Design failures, "Record CPU: the clock pin buffer and a 10 ns step limit").
 
-The last `.ci/run` on a clean clone ran on commit a761285 (run ci2 in the record of runs), with
+The last `.ci/run` on a clean clone ran on commit afc9fd0 (run ci3 in the record of runs), with
 nothing else running on the machine's 8 cores: both configurations ended SIGNOFF OPEN (everything
-that failed is on `signoff/pending`), so it exited 0, in 4570 s (76.2 minutes) of wall time, over
-the 75 minutes that CI may take. The planted swap fault was caught. The run is set by its longest
-process, a rippled 256-cycle record, which cost 74.5 to 75.6 CPU-minutes in ci2 against 61 to 63
-in the run before (run ci, on b5b3174, with the same netlists); the quiet records cost 54.5 to 57.2
-against 44 to 47. The rippled records already had a core each from the start (the quiet records
-and the core's configuration run at nice 5), so CI's time now falls only with the record's own
-CPU, which is the pending row cpu_time.
+that failed is on `signoff/pending`), so it exited 0, in 4237 s (70.6 minutes) of wall time, within
+the 75 minutes that CI may take; the run before it (ci2, on a761285, with the same netlists) took
+4570 s (76.2 minutes), over. The planted swap fault was caught in both. The run is set by its
+longest process, a rippled 256-cycle record, which cost 67.6 to 69.8 CPU-minutes in ci3, 74.5 to
+75.6 in ci2 and 61 to 63 in run ci (on b5b3174); the quiet records cost 49.6 to 51.2, 54.5 to 57.2
+and 44 to 47. The rippled records already had a core each from the start (the quiet records and the
+core's configuration run at nice 5), so CI's time falls only with the record's own CPU, which
+moved by a tenth between ci2 and ci3 with the same netlists; that is the pending row cpu_time.
 
 ## Layout of the repository
 

@@ -54,8 +54,8 @@ Findings on the plan
      - Not achieved. One 256-cycle record of the schematic first cost about an hour of CPU at tt,
        because XSPICE holds trtol at 1 beside the co-simulated control. In run ci a quiet record
        of the repaired core cost 44 to 47 CPU-minutes and a rippled one 61 to 64, and in run ci2,
-       with the same netlists, 54 to 58 and 75 to 76, so CI took 76 minutes (in run ci3, 50 to
-       51 and 68 to 70, and 71 minutes); the conversion
+       with the same netlists, 54 to 58 and 75 to 76, so CI took 76 minutes; in run ci3 they
+       cost 50 to 51 and 68 to 70, and CI took 71 minutes. The conversion
        bench runs the two side by side, so three corners make six records in CI, and the core's
        configuration three more.
      - CI wall time in the README; pending list (cpu_time)
@@ -324,7 +324,7 @@ and the run that made it is named in the record of runs (doc/runs.csv).
        the records' CPU is kept in the record of runs. tt at 3.0 and 3.6 V and ff_hot at 3.0 V
        finish both records: error_lsb 1.40, 1.27 and 1.59/256, shift under 100 mV 0, 1 and
        1/256, 110 to 118 CPU-minutes a pair (schematic). ss_cold at 3.6 V still stops at 25.2 us,
-       and in runs ci and ci2 the core configuration's record at tt stopped at 18.0 us (pending
+       and in runs ci, ci2 and ci3 the core configuration's record at tt stopped at 18.0 us (pending
        list, records).
      - ``make records`` (runs records-tt_3v0, records-tt_3v6, records-ss_cold_3v6 and
        records-ff_hot_3v0)
